@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test clean stimulus
+.PHONY: all build run test clean stimulus crossed
 
 all: build run
 
@@ -26,6 +26,12 @@ test: build
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit $$?; \
 	done
+
+# the crossings of process, supply, temperature and passives that the locked corners leave out; not in CI
+CROSSED_CORNERS := ss_cold_3v6,ff_hot_2v4,ss_cold_low_rc,ff_hot_high_rc
+CROSSED_BENCHES := headroom fs_supply stability startup integ_range settle driver power_up
+crossed: build
+	$(SIGNOFF) sim signoff/crossed/mitcas.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
 
 clean:
 	rm -rf build

@@ -9,8 +9,10 @@ xmp3r sr ACASR d2r d2r sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=12 as=12 pd=49 p
 xswitchr VSS VSS sr sr sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=19.16 ps=19.16
 
 * reference: 2 uA through the offset resistor sits MP3r's Vdsat + 0.1 V above the switch node
+* l = 166 um centres the resistor's spread between MP3's margin (low corner) and MP2's (high corner)
+* at ff, 125 C, 2.4 V, where the stack has the least to share
 xmpoffset reference pbias AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
-xroffset reference sr VSS sky130_fd_pr__res_high_po w=0.35 l=160
+xroffset reference sr VSS sky130_fd_pr__res_high_po w=0.35 l=166
 
 * bias from IBA (4 uA)
 xmnbias IBA IBA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4 as=4 pd=17 ps=17

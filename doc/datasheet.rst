@@ -68,6 +68,57 @@ latency. IOUTP carries code / 256 of the 1 mA full scale and IOUTN the rest, so 
 scale is 32 times the current into IREF less one LSB; it tracks that reference over temperature and moves by less
 than 0.25 LSB as AVDD sweeps from 2.4 to 3.6 V.
 
+Supply order and ramp
+---------------------
+
+AVDD, DVDD and IREF may come up in any order, but AVDD must take at least 10 us to rise from 0 to 3.6 V. When
+DVDD and the reference are present first, MASTER lags a faster AVDD ramp and every unit source turns on hard for
+about a microsecond: at ff, 125 C, a 2 us ramp drove IOUTP to 2.05 V and the switch sources to 2.12 V, beyond the
+1.8 V rating of the switches. At the 10 us limit the peaks are 0.79 V on IOUTP, 1.03 V on the switch sources and
+1.79 mA of AVDD current, from ``signoff sim signoff/mitcas.toml power_up --corner ff_hot`` on 2026-12-20 (the
+power_up rows hold them in CI).
+
+Switch drive
+------------
+
+Each unit's driver retimes its bit in a latch on DVDD and drives the switch gates through inverters whose supply
+is VSB, so the gates swing between ground and VSB. These inverters are the level shift. VSB lies below DVDD at
+every corner, so an input at DVDD holds the inverter's p device off with DVDD - VSB of reverse gate drive, and an
+input at ground turns it on with VSB of drive. The n device pulls down harder than the p device pulls up, so the
+two gates of a unit cross near ground and both switches conduct for an instant rather than both being off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (driver bench, one unit toggling)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VSB
+     - 1.190 V
+     - 1.272 V
+     - 1.046 V
+   * - Reverse gate drive of the off p device, DVDD - VSB
+     - 611 mV
+     - 328 mV
+     - 904 mV
+   * - Clock edge to the slowest gate at 90 % of VSB
+     - 0.65 ns
+     - 0.91 ns
+     - 0.61 ns
+   * - Gate crossing, share of VSB (worst edge)
+     - 0.08
+     - 0.38
+     - 0.07
+   * - Charge from VSB, one switch-on and one switch-off
+     - 140 fC
+     - 145 fC
+     - 113 fC
+
+The charge drawn from VSB for a pair of edges, gate charge and crowbar current together, is at most 145 fC, so a
+unit toggling every clock at 20 MHz draws at most 1.5 uA from VSB. Figures from ``signoff sim signoff/mitcas.toml driver --corner CORNER``
+on 2026-12-20.
+
 Test mode and the tester's procedure
 ------------------------------------
 

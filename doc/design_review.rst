@@ -86,6 +86,19 @@ failing case, its severity, the fix, and the test or run that covers it.
        2 % high and C_int 10 % low needs 1.57 V at DVDD 1.6 V.
      - C_int sized for the top count with the mirror's 3-sigma ratio error, at minimum capacitance and DVDD.
      - integ_range at every corner
+   * - C5
+     - medium
+     - With DVDD and IREF up first, MASTER lags a fast AVDD ramp: a 2 us ramp at ff, 125 C drove IOUTP to
+       2.05 V and the switch sources to 2.12 V, and no row looked at device voltages during power-up.
+     - The datasheet sets the shortest AVDD ramp at 10 us, 0 to 3.6 V, in any supply order; at that ramp the
+       switch sources peak at 1.03 V and IOUTP at 0.79 V.
+     - power_up at ff_hot (the project's power_up_switch, power_up_output and power_up_current rows)
+   * - D1
+     - low
+     - The driver has no level shifter between its DVDD logic and the switch gates on VSB.
+     - None needed: the VSB inverters are the level shift, since VSB lies below DVDD at every corner. Their
+       p devices are held off by 328 mV or more of reverse gate drive, and the gates cross at under 0.4 of VSB.
+     - driver at every corner (figures in the datasheet, section Switch drive)
    * - A1
      - high
      - The first cut held MP2 at a fixed Vds (MP2's impact-ionization current, with its well on AVDD, moved
