@@ -1,11 +1,11 @@
 MITCAS power-up: logic supply and reference first, then AVDD at the fastest ramp the datasheet allows
 .include ../cells/mitcas.spice
 
-* ramps faster than 10 us let MASTER lag AVDD far enough to overstress the switches
-.param ramp_time=10u
+.param ramp_time=1u
 
 * logic supply and reference present from the start, AVDD ramps after them
-vavdd avdd 0 pwl(0 0 1u 0 {1u + ramp_time} {vdd})
+* to the top of its range at every corner, where MASTER lags furthest
+vavdd avdd 0 pwl(0 0 1u 0 {1u + ramp_time} 3.6)
 vdvdd dvdd 0 {dvdd}
 
 * reference, 31.25 uA Norton source

@@ -4,6 +4,10 @@
 xmncin IREF vcn nin VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=16 as=16 pd=65 ps=65
 xmnin nin IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=16 as=16 pd=65 ps=65
 
+* path for the reference while vcn is still low (AVDD not up): without it IREF floats to the source's
+* compliance and every sink it feeds turns on hard once vcn rises; off in operation (Vgs = IREF - nin)
+xmnbypass IREF IREF nin VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+
 * cascode gate, fed without a cascode so it cannot hold itself off
 xmnstart startup IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 xmpstart startup startup AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9

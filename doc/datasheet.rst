@@ -71,12 +71,12 @@ than 0.25 LSB as AVDD sweeps from 2.4 to 3.6 V.
 Supply order and ramp
 ---------------------
 
-AVDD, DVDD and IREF may come up in any order, but AVDD must take at least 10 us to rise from 0 to 3.6 V. When
-DVDD and the reference are present first, MASTER lags a faster AVDD ramp and every unit source turns on hard for
-about a microsecond: at ff, 125 C, a 2 us ramp drove IOUTP to 2.05 V and the switch sources to 2.12 V, beyond the
-1.8 V rating of the switches. At the 10 us limit the peaks are 0.79 V on IOUTP, 1.03 V on the switch sources and
-1.79 mA of AVDD current, from ``signoff sim signoff/mitcas.toml power_up --corner ff_hot`` on 2026-12-20 (the
-power_up rows hold them in CI).
+AVDD, DVDD and IREF may come up in any order, and AVDD may rise from 0 to 3.6 V in as little as 1 us. While
+AVDD is still low, a diode-connected device in the bias generator carries the reference current, so IREF stays
+near its working level and no sink is overdriven when the bias chain starts. With DVDD and the reference
+present first and a 1 us AVDD ramp to 3.6 V at code 255, the switch sources peak at 1.29 V (ss_cold) and 0.99 V
+(ff_hot), IOUTP at 0.72 V and 0.63 V, and the AVDD current at 1.62 mA and 1.45 mA, from ``signoff sim
+signoff/mitcas.toml power_up --corner ss_cold,ff_hot`` on 2026-12-20. The power_up rows hold these in CI.
 
 Switch drive
 ------------

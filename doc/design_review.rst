@@ -88,11 +88,12 @@ failing case, its severity, the fix, and the test or run that covers it.
      - integ_range at every corner
    * - C5
      - medium
-     - With DVDD and IREF up first, MASTER lags a fast AVDD ramp: a 2 us ramp at ff, 125 C drove IOUTP to
-       2.05 V and the switch sources to 2.12 V, and no row looked at device voltages during power-up.
-     - The datasheet sets the shortest AVDD ramp at 10 us, 0 to 3.6 V, in any supply order; at that ramp the
-       switch sources peak at 1.03 V and IOUTP at 0.79 V.
-     - power_up at ff_hot (the project's power_up_switch, power_up_output and power_up_current rows)
+     - With DVDD and IREF up first, a 2 us AVDD ramp at ff, 125 C drove IOUTP to 2.05 V and the switch sources
+       to 2.12 V; no row looked at device voltages during power-up. The cause was the reference input, which
+       had no path until AVDD started the bias chain, so IREF floated up and overdrove every sink it feeds.
+     - A diode-connected device carries the reference while the input cascode is off. A 1 us ramp to 3.6 V now
+       peaks at 1.29 V on the switch sources and 0.72 V on IOUTP.
+     - power_up at ss_cold and ff_hot (the project's power_up_switch, power_up_output and power_up_current rows)
    * - D1
      - low
      - The driver has no level shifter between its DVDD logic and the switch gates on VSB.

@@ -6,24 +6,28 @@ What was seen
 
 With DVDD and the reference current present first and AVDD ramped from 0 to 3.6 V in 2 us at ff_hot, code 255,
 IOUTP rose to 2.05 V (4.1 mA into the 500 ohm load), every switch source to 2.12 V and the AVDD current to
-5.3 mA, so the pfet_01v8 switches saw more than their 1.8 V rating. ``signoff sim signoff/mitcas.toml power_up
---corner ff_hot --at ramp_time=2u``, 2026-12-20. The startup row could not see it, since its deck ramps both
-supplies together and judges only the settled output.
+5.3 mA, so the pfet_01v8 switches saw more than their 1.8 V rating. A 10 us ramp still gave 1.22 V on IOUTP and
+2.74 mA at ss, -40 C, and the startup bench, which ramps both supplies together in 10 us with the reference on
+from the start, reached 1.68 V on a switch source at ss, -40 C, 3.6 V. ``signoff sim signoff/mitcas.toml
+power_up --corner ff_hot --at ramp_time=2u`` and the crossed corners (``make crossed``), 2026-12-20. The startup
+row could not see it, since it judges only the settled output.
 
 Cause
 -----
 
-MASTER lags the ramp. While AVDD is below the threshold of the thick-oxide PMOS, the master sink, already fed
-by the reference, holds MASTER near ground; once AVDD passes it, the replica diode has to slew MASTER and the
-80 MP1 gates upward while AVDD keeps rising, so for about a microsecond every MP1 has up to 2.3 V of gate drive
-(MASTER 0.38 V at AVDD 2.7 V in that run). FCAS lags the same way, so MP2 does not limit the current either.
+The reference input had no path while AVDD was low. Its diode's cascode takes its gate from vcn, which the
+start-up branch makes from AVDD, so until AVDD passed a threshold the 31.25 uA from the reference charged IREF to
+the source's compliance (224 V in the bench, whose source is 10 Mohm in parallel with 50 pF). When vcn rose, every
+sink gated by IREF turned on hard: the master sink pulled MASTER to about 0.1 V and the FCAS sink pulled FCAS
+to ground, so every MP1 and MP2 conducted fully until the 50 pF on IREF had drained, about 2 us.
 
 Fix
 ---
 
-The datasheet sets the supply order and the shortest AVDD ramp: AVDD may rise before, with or after DVDD, but
-no faster than 0 to 3.6 V in 10 us. The same run with a 5 us ramp gave 1.29 V on IOUTP and 1.37 V on the switch
-sources, within rating; with 10 us, 0.79 V and 1.03 V, and 1.79 mA of AVDD current at its peak. The power_up
-bench holds the 10 us case at ff_hot with rows of the project's own (switch sources and IOUTP at most 1.8 V, AVDD
-current at most 2.7 mA), so a change that brings the surge back fails CI. A circuit that holds MASTER at AVDD
-until AVDD is valid would lift the restriction; it is not built.
+bias_gen gains a diode-connected device from IREF to the input diode's source node, in parallel with the input
+cascode. While vcn is low it carries the reference current and holds IREF near its working level; in operation
+its gate-source voltage is the cascode's drain-source voltage, below its threshold, and fs_supply's figures at tt,
+ss_cold and ff_hot moved by less than 0.001 % of full scale. With the fix, a 1 us ramp gives at most 1.29 V on the
+switch sources (their working level at ss_cold is 1.25 V), 0.72 V on IOUTP and 1.62 mA of AVDD current, and a
+0.5 us ramp no more. The power_up bench holds a 1 us ramp to 3.6 V at ss_cold and ff_hot with rows of the
+project's own, so a change that brings the surge back fails CI.
