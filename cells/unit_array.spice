@@ -181,29 +181,4 @@ xmp2_19c C19 FCAS d1_19c d1_19c sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20.000 
 xmp1_19d d1_19d MASTER AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=28.92 l=6.4 ad=14.460 as=14.460 pd=58.84 ps=58.84
 xmp2_19d C19 FCAS d1_19d d1_19d sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20.000 as=20.000 pd=81.00 ps=81.00
 
-* wire estimate, 600 um met2 each
-cmaster MASTER 0 60f
-cfcas FCAS 0 60f
-
-* wire estimate, 300 um met1 from each unit to its switch
-cc0 C0 0 30f
-cc1 C1 0 30f
-cc2 C2 0 30f
-cc3 C3 0 30f
-cc4 C4 0 30f
-cc5 C5 0 30f
-cc6 C6 0 30f
-cc7 C7 0 30f
-cc8 C8 0 30f
-cc9 C9 0 30f
-cc10 C10 0 30f
-cc11 C11 0 30f
-cc12 C12 0 30f
-cc13 C13 0 30f
-cc14 C14 0 30f
-cc15 C15 0 30f
-cc16 C16 0 30f
-cc17 C17 0 30f
-cc18 C18 0 30f
-cc19 C19 0 30f
 .ends
