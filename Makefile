@@ -1,20 +1,27 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test clean stimulus
+.PHONY: all build run test clean stimulus layout
 
 all: build run
 
 include logic.mk
 
-build: logic stimulus
+build: logic stimulus layout
 
 stimulus: build/stimulus/linearity.inc
 
 build/stimulus/linearity.inc: scripts/stimulus.py model/stimulus.py
 	$(PYTHON) scripts/stimulus.py build/stimulus
+
+# the drawn unit array and its source-path report; klayout.db is in PYTHON_EXE
+layout: build/layout/unit_array.gds
+
+build/layout/unit_array.gds: layout/unit_array.py
+	$(PYTHON_EXE) layout/unit_array.py
 
 # the main job: the whole DAC, logic included, through a 20 MS/s ramp at typical
 run: build

@@ -25,6 +25,9 @@ VOV_TARGET = 0.45
 VDS = 0.6
 SUPPLY = 3.3
 JUNCTION = 0.5
+THERMOMETER_UNITS = 15
+MATCH_SAMPLES = 10
+MATCH_RISK = 0.01
 LENGTHS = [4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 9.0, 10.0]
 
 
@@ -89,6 +92,26 @@ def area_per_lsb(gm_over_id, mismatch, inl):
     return (gm_over_id * mismatch) ** 2 / (2 * sigma ** 2)
 
 
+def unit_error_bound(gm_over_id, mismatch, area):
+    """Bound on the worst thermometer unit's error from the mean of all, in LSB, over a mismatch run.
+
+    One 16-LSB unit's sigma from its drawn area, times sqrt(1 - 1/n) for the distance from the mean of n,
+    times the normal point that the largest of units x samples draws exceeds with the risk MATCH_RISK.
+    """
+    sigma = 16 * gm_over_id * mismatch / math.sqrt(16 * area)
+    sigma *= math.sqrt(1 - 1 / THERMOMETER_UNITS)
+    draws = THERMOMETER_UNITS * MATCH_SAMPLES
+    tail = 1 - (1 - MATCH_RISK) ** (1 / draws)
+    low, high = 0.0, 10.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if math.erfc(middle / math.sqrt(2)) > tail:
+            low = middle
+        else:
+            high = middle
+    return sigma, low, sigma * low
+
+
 def main():
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     mismatch = matching_constant(pdk_root)
@@ -120,6 +143,10 @@ def main():
     print(f"chosen area = {chosen:.2f} um^2 per LSB ({INL_RANDOM} LSB random share)")
     print(f"drawn area = {width * length / SUB_LSB:.2f} um^2 per LSB")
     print(f"sub-device (4 LSB): W = {width:.2f} um, L = {length:.2f} um")
+    sigma, points, bound = unit_error_bound(gm_over_id, mismatch, width * length / SUB_LSB)
+    print(f"16-LSB unit from the mean of {THERMOMETER_UNITS}: sigma = {sigma:.4f} LSB")
+    print(f"unit error bound = {bound:.3f} LSB ({points:.2f} sigma: worst of {THERMOMETER_UNITS} units x "
+          f"{MATCH_SAMPLES} samples, {MATCH_RISK:.0%} risk)")
     print(f"2 LSB: W = {width / 2:.2f} um, 1 LSB: W = {width / 4:.3f} um, L = {length:.2f} um")
 
 
