@@ -49,7 +49,7 @@ MP1_WELL = (0.0, 17.0)
 MP2_X = 19.8
 MP2_WELL = (19.2, 33.4, 1.1, 14.3)
 FCAS_BUS = (0.15, 0.65)
-MASTER_BUS = (0.9, 1.4)
+MASTER_BUS = (2.7, 3.2)      # over the MP1 gate strap, 2 um from FCAS for less coupling
 D1_JUMPER = (10.0, 11.0)
 C_STUB = (6.0, 7.0)
 AVDD_PADS = ((4.0, 9.4), (11.6, 17.6))
@@ -146,7 +146,7 @@ def ring_stack(cell, layout, x, y):
     cuts(cell, layout, "via4", 0.8, 1.6, x - 2.8, y - 0.4, x + 2.8, y + 0.4)
 
 
-def slot(cell, layout, x, y, fraction, dummy, track):
+def slot(cell, layout, x, y, fraction, dummy, track, name=None):
     """One place: MP1 in the common well, MP2 in its own well beside it. Return the AVDD pad centres."""
     mp1_finger = round(MP1_W * fraction / MP1_FINGERS, 3)
     mp2_finger = round(MP2_W * fraction / MP2_FINGERS, 3)
@@ -180,6 +180,8 @@ def slot(cell, layout, x, y, fraction, dummy, track):
     rect(cell, layout, "met2", drain - 0.3, y + D1_JUMPER[0], s2[-1] + 0.3, y + D1_JUMPER[1])
     for centre in [drain] + s2[0::2]:
         via1(cell, layout, centre, y + sum(D1_JUMPER) / 2)
+    if name:
+        cell.shapes(layout.layer(69, 5)).insert(db.DText(name, (drain + s2[0]) / 2, y + sum(D1_JUMPER) / 2))
 
     if dummy:
         # gates, sources and drains shorted: LVS drops the dummy
@@ -249,7 +251,8 @@ def draw():
             x, y = column * SLOT_X, row * SLOT_Y
             entry = places.get((column, row))
             track = active_rows.index(row) if entry else 0
-            found = slot(top, layout, x, y, entry[2] if entry else 1.0, entry is None, track)
+            name = f"d1_{entry[0]}{entry[1]}" if entry else None
+            found = slot(top, layout, x, y, entry[2] if entry else 1.0, entry is None, track, name)
             if entry:
                 pads[entry[:2]] = found
                 tracks[entry[:2]] = (x + TRACK_X0 + track * TRACK_PITCH, y + sum(C_STUB) / 2)
@@ -285,7 +288,7 @@ def draw():
 
     # MASTER and FCAS: met2 buses along each row, met3 spines on the left
     spine = {"MASTER": -8.0, "FCAS": -6.0}
-    for row in range(GRID):
+    for row in active_rows:
         y = row * SLOT_Y
         rect(top, layout, "met2", spine["MASTER"] - 0.3, y + MASTER_BUS[0], right, y + MASTER_BUS[1])
         rect(top, layout, "met2", spine["FCAS"] - 0.3, y + FCAS_BUS[0], right, y + FCAS_BUS[1])
@@ -293,7 +296,8 @@ def draw():
             centre = y + sum(bus) / 2
             rect(top, layout, "via2", spine[name] - 0.1, centre - 0.1, spine[name] + 0.1, centre + 0.1)
     for name, x in spine.items():
-        label(top, layout, "met3", name, x - 0.3, FCAS_BUS[0] - 0.1, x + 0.3, (GRID - 1) * SLOT_Y + MASTER_BUS[1] + 0.1)
+        label(top, layout, "met3", name, x - 0.3, active_rows[0] * SLOT_Y + FCAS_BUS[0] - 0.1,
+              x + 0.3, active_rows[-1] * SLOT_Y + MASTER_BUS[1] + 0.1)
 
     # C: one met3 track a place up to the met4 bus of its unit above the array
     channel = ring[3] + 2.0
