@@ -32,28 +32,31 @@ CUT = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 GM_OVER_ID = 4.173
 LSB = 1e-3 / 256
 
-# sub-device sizes (cells/unit_array.spice); MP1 in two fingers, MP2 in four, merged by LVS
+# sub-device sizes (cells/unit_array.spice); MP1 in one finger, MP2 in two, merged by LVS;
+# fewer fingers keep the extracted netlist small for the whole-circuit benches
 MP1_L, MP1_W = 6.4, 28.92
 MP2_L, MP2_W = 2.0, 40.0
-MP1_FINGERS, MP2_FINGERS = 2, 4
+MP1_FINGERS, MP2_FINGERS = 1, 2
 SD = 1.0                 # source or drain strip, one contact column
-SLOT_X, SLOT_Y = 35.6, 21.0
+SLOT_X, SLOT_Y = 24.4, 32.0
 GRID = 11                # 9 x 9 active places and a ring of dummies
 
-# slot geometry, from the slot's lower left corner
+# place geometry, from the place's lower left corner
 DIFF_Y = 3.7
 TAP_BOTTOM = (1.6, 2.1)
 STRAP = (2.7, 3.2)
-MP1_X = 0.6
-MP1_WELL = (0.0, 17.0)
-MP2_X = 19.8
-MP2_WELL = (19.2, 33.4, 1.1, 14.3)
+TAP_COLUMN = (0.6, 1.1)
+MP1_X = 1.7
+MP1_WELL = (0.0, 10.7)
+MP2_TAP_COLUMN = (13.5, 14.0)
+MP2_X = 14.6
+MP2_WELL = (12.9, 22.2, 1.1, 24.3)
 FCAS_BUS = (0.15, 0.65)
 MASTER_BUS = (2.7, 3.2)      # over the MP1 gate strap, 2 um from FCAS for less coupling
 D1_JUMPER = (10.0, 11.0)
 C_STUB = (6.0, 7.0)
-AVDD_PADS = ((4.0, 9.4), (11.6, 17.6))
-TRACK_X0, TRACK_PITCH, TRACK_W = 20.5, 1.4, 0.5
+AVDD_PADS = ((4.0, 9.4), (11.2, 16.6), (18.4, 23.8), (25.6, 31.0))
+TRACK_X0, TRACK_PITCH, TRACK_W = 13.4, 1.2, 0.4
 
 
 def rect(cell, layout, layer, x0, y0, x1, y1):
@@ -146,65 +149,73 @@ def ring_stack(cell, layout, x, y):
     cuts(cell, layout, "via4", 0.8, 1.6, x - 2.8, y - 0.4, x + 2.8, y + 0.4)
 
 
+def tap_column(cell, layout, x0, x1, y0, y1):
+    """A tap column joined to the tap row below it; its cuts start clear of the row's."""
+    rect(cell, layout, "tap", x0, y0, x1, y1)
+    rect(cell, layout, "nsdm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    rect(cell, layout, "li", x0, y0, x1, y1)
+    cuts(cell, layout, "licon", 0.17, 0.34, x0 + 0.165, y0 + 0.8, x1 - 0.165, y1 - 0.1)
+
+
 def slot(cell, layout, x, y, fraction, dummy, track, name=None):
-    """One place: MP1 in the common well, MP2 in its own well beside it. Return the AVDD pad centres."""
+    """One place: MP1 in the common well and, unless a dummy, MP2 in its own well beside it.
+
+    Return the AVDD pads of MP1's source strip.
+    """
     mp1_finger = round(MP1_W * fraction / MP1_FINGERS, 3)
     mp2_finger = round(MP2_W * fraction / MP2_FINGERS, 3)
     full_top = y + DIFF_Y + MP1_W / MP1_FINGERS
 
-    # MP1, taps above and below in the column's well
+    # MP1, a tap row below and a tap column beside it: a 29 um finger is too tall for rows alone (LU.3)
     s1, g1 = device(cell, layout, x + MP1_X, y, MP1_L, mp1_finger, MP1_FINGERS)
-    span = (x + MP1_X, s1[-1] + SD / 2)
-    tap(cell, layout, span[0], span[1], y + TAP_BOTTOM[0], y + TAP_BOTTOM[1])
-    top_tap = (full_top + 0.6, full_top + 1.1)
-    tap(cell, layout, span[0], span[1], top_tap[0], top_tap[1])
-    sources, drain = s1[0::2], s1[1]
-    for centre in sources:
-        strip(cell, layout, centre, y + TAP_BOTTOM[0], top_tap[1])
-        cuts(cell, layout, "mcon", 0.17, 0.36, centre - 0.085, y + TAP_BOTTOM[0] + 0.1, centre + 0.085, y + TAP_BOTTOM[1] - 0.1)
-        cuts(cell, layout, "mcon", 0.17, 0.36, centre - 0.085, top_tap[0] + 0.1, centre + 0.085, top_tap[1] - 0.1)
+    tap(cell, layout, x + TAP_COLUMN[0], s1[-1] + SD / 2, y + TAP_BOTTOM[0], y + TAP_BOTTOM[1])
+    tap_column(cell, layout, x + TAP_COLUMN[0], x + TAP_COLUMN[1], y + TAP_BOTTOM[0], full_top)
+    source, drain = s1[0], s1[1]
+    strip(cell, layout, source, y + TAP_BOTTOM[0], full_top)
+    cuts(cell, layout, "mcon", 0.17, 0.36, source - 0.085, y + TAP_BOTTOM[0] + 0.1, source + 0.085, y + TAP_BOTTOM[1] - 0.1)
     strip(cell, layout, drain, y + DIFF_Y, full_top)
+
+    pads = []
+    for low, high in AVDD_PADS:
+        pads.append((source, y + (low + high) / 2, stack(cell, layout, source, y + low, y + high)))
+
+    if dummy:
+        # gate, source and drain shorted: LVS drops the dummy
+        rect(cell, layout, "met1", source - 0.3, y + STRAP[0], drain + 0.3, y + DIFF_Y + 0.3)
+        return pads
 
     # MP2 in its own well, tapped to its source
     s2, g2 = device(cell, layout, x + MP2_X, y, MP2_L, mp2_finger, MP2_FINGERS)
     rect(cell, layout, "nwell", x + MP2_WELL[0], y + MP2_WELL[2], x + MP2_WELL[1], y + MP2_WELL[3])
-    tap(cell, layout, x + MP2_X, s2[-1] + SD / 2, y + TAP_BOTTOM[0], y + TAP_BOTTOM[1])
     mp2_top = y + DIFF_Y + MP2_W / MP2_FINGERS
+    tap(cell, layout, x + MP2_TAP_COLUMN[0], s2[-1] + SD / 2, y + TAP_BOTTOM[0], y + TAP_BOTTOM[1])
+    tap_column(cell, layout, x + MP2_TAP_COLUMN[0], x + MP2_TAP_COLUMN[1], y + TAP_BOTTOM[0], mp2_top)
     for centre in s2[0::2]:
         strip(cell, layout, centre, y + TAP_BOTTOM[0], mp2_top)
         cuts(cell, layout, "mcon", 0.17, 0.36, centre - 0.085, y + TAP_BOTTOM[0] + 0.1, centre + 0.085, y + TAP_BOTTOM[1] - 0.1)
     for centre in s2[1::2]:
         strip(cell, layout, centre, y + DIFF_Y, mp2_top)
 
-    # d1: MP1 drain to MP2 sources (AVDD in a dummy)
+    # d1: MP1 drain to MP2 sources
     rect(cell, layout, "met2", drain - 0.3, y + D1_JUMPER[0], s2[-1] + 0.3, y + D1_JUMPER[1])
     for centre in [drain] + s2[0::2]:
         via1(cell, layout, centre, y + sum(D1_JUMPER) / 2)
-    if name:
-        cell.shapes(layout.layer(69, 5)).insert(db.DText(name, (drain + s2[0]) / 2, y + sum(D1_JUMPER) / 2))
+    cell.shapes(layout.layer(69, 5)).insert(db.DText(name, (drain + s2[0]) / 2, y + sum(D1_JUMPER) / 2))
 
-    if dummy:
-        # gates, sources and drains shorted: LVS drops the dummy
-        rect(cell, layout, "met1", s1[0] - 0.3, y + STRAP[0], s1[-1] + 0.3, y + DIFF_Y + 0.3)
-        rect(cell, layout, "met1", s2[0] - 0.3, y + STRAP[0], s2[-1] + 0.3, y + DIFF_Y + 0.3)
-    else:
-        for centre in g1:
-            rect(cell, layout, "met1", centre - 0.3, y + MASTER_BUS[0], centre + 0.3, y + STRAP[1])
-            via1(cell, layout, centre, y + sum(MASTER_BUS) / 2)
-        for centre in g2:
-            rect(cell, layout, "met1", centre - 0.3, y + FCAS_BUS[0], centre + 0.3, y + STRAP[1])
-            via1(cell, layout, centre, y + sum(FCAS_BUS) / 2)
-        track_x = x + TRACK_X0 + track * TRACK_PITCH
-        drains = s2[1::2]
-        rect(cell, layout, "met2", min(drains[0], track_x) - 0.3, y + C_STUB[0], max(drains[-1], track_x) + 0.3, y + C_STUB[1])
-        for centre in drains:
-            via1(cell, layout, centre, y + sum(C_STUB) / 2)
-        rect(cell, layout, "via2", track_x - 0.1, y + sum(C_STUB) / 2 - 0.1, track_x + 0.1, y + sum(C_STUB) / 2 + 0.1)
+    for centre in g1:
+        rect(cell, layout, "met1", centre - 0.3, y + MASTER_BUS[0], centre + 0.3, y + STRAP[1])
+        via1(cell, layout, centre, y + sum(MASTER_BUS) / 2)
+    for centre in g2:
+        rect(cell, layout, "met1", centre - 0.3, y + FCAS_BUS[0], centre + 0.3, y + STRAP[1])
+        via1(cell, layout, centre, y + sum(FCAS_BUS) / 2)
 
-    pads = []
-    for centre in sources:
-        for low, high in AVDD_PADS:
-            pads.append((centre, y + (low + high) / 2, stack(cell, layout, centre, y + low, y + high)))
+    # C: MP2 drain to this place's track
+    track_x = x + TRACK_X0 + track * TRACK_PITCH
+    drains = s2[1::2]
+    rect(cell, layout, "met2", min(drains[0], track_x) - 0.3, y + C_STUB[0], max(drains[-1], track_x) + 0.3, y + C_STUB[1])
+    for centre in drains:
+        via1(cell, layout, centre, y + sum(C_STUB) / 2)
+    rect(cell, layout, "via2", track_x - 0.1, y + sum(C_STUB) / 2 - 0.1, track_x + 0.1, y + sum(C_STUB) / 2 + 0.1)
     return pads
 
 
@@ -257,7 +268,8 @@ def draw():
                 pads[entry[:2]] = found
                 tracks[entry[:2]] = (x + TRACK_X0 + track * TRACK_PITCH, y + sum(C_STUB) / 2)
 
-    width, height = GRID * SLOT_X, GRID * SLOT_Y
+    width = GRID * SLOT_X
+    height = (GRID - 1) * SLOT_Y + DIFF_Y + MP1_W / MP1_FINGERS + 1.5
     right = (GRID - 1) * SLOT_X + MP2_WELL[1] + 2.2
 
     # common well: one stripe a column, joined by the guard ring
@@ -383,9 +395,9 @@ def report(layout, top, places, pads, plane, tab):
     shared = MP1_X + MP1_FINGERS * MP1_L + (MP1_FINGERS + 1) * SD + 1.0 + MP2_FINGERS * MP2_L + (MP2_FINGERS + 1) * SD + 1.0
     places_total = GRID * GRID
     cost = (SLOT_X - shared) * SLOT_Y
-    print(f"MP2 wells: {len(places)} on their own sources, {places_total - len(places)} dummies; "
-          f"each costs {SLOT_X - shared:.1f} um of place width, {cost:.1f} um^2 a place, "
-          f"{cost * places_total:.0f} um^2 in all ({100 * cost * places_total / (box.width() * box.height()):.1f} % of the array)")
+    print(f"MP2 wells: {len(places)} on their own sources; the place pitch grows by {SLOT_X - shared:.1f} um, "
+          f"{cost:.1f} um^2 a place, {cost * places_total:.0f} um^2 over the {places_total} places "
+          f"({100 * cost * places_total / (box.width() * box.height()):.1f} % of the array)")
 
     # one pad's stack, met5 to met1, then the met1 strip to the contacts (half a pad length, both ends)
     counts = next(iter(pads.values()))[0][2]
