@@ -240,11 +240,12 @@ def placement():
     for unit, (x, y) in assignment.items():
         for name, (sx, sy) in zip("abcd", [(1, 1), (-1, 1), (-1, -1), (1, -1)]):
             places[(half + sx * x, half + sy * y)] = (unit, name, 1.0)
-    places[(half - 1, half)] = (15, "a", 1.0)
-    places[(half + 1, half)] = (15, "b", 1.0)
+    # the 2-LSB and 1-LSB units beside the centre, the nearer neighbours at this place pitch
+    places[(half, half + 1)] = (15, "a", 1.0)
+    places[(half, half - 1)] = (15, "b", 1.0)
     places[(half, half)] = (16, "a", 1.0)
-    places[(half, half + 1)] = (17, "a", 0.5)
-    places[(half, half - 1)] = (18, "a", 0.25)
+    places[(half + 1, half)] = (17, "a", 0.5)
+    places[(half - 1, half)] = (18, "a", 0.25)
     return places
 
 
