@@ -59,8 +59,11 @@ failing case, its severity, the fix, and the test or run that covers it.
    * - R8
      - medium
      - Extraction is capacitance only, so no simulation sees the AVDD source drop in the array.
-     - The layout script reports each unit's source-path resistance and the worst drop difference.
-     - the layout's own report, once the array is drawn (open until then)
+     - A met5 plane over the array feeds every MP1 through alike via stacks; the layout script reports each
+       unit's source-path resistance and the worst drop difference (worst 0.0041 mV between 16-LSB units,
+       0.0003 LSB, against 0.3 mV).
+     - the report of `make layout` (layout/unit_array.py) on 2026-12-20, in doc/layout.rst; no simulation
+       sees the drop
    * - S1
      - medium
      - A bias-mirror error or a temperature drift of full scale passes every row, since each judges a

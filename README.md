@@ -71,6 +71,7 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 |---|---|
 | cells/ | one leaf block a file, and cells/mitcas.spice, which wires them into the top |
 | rtl/, flow/ | the logic and its synthesis scripts |
+| layout/ | the unit array's layout script (doc/layout.rst) |
 | benches/ | one ngspice deck a bench |
 | model/ | the measurement code (INL and DNL, dynamic records, the tester's count) and the stimulus timing |
 | scripts/ | the unit sizing script, the netlist generators and the stimulus writer |
