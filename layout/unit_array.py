@@ -1,8 +1,3 @@
-"""Draw the unit array (cells/unit_array.spice) from layers, and report its AVDD source paths.
-
-Run with $PYTHON_EXE (klayout module): writes build/layout/unit_array.gds and doc/plots/unit_array_layout.png.
-"""
-
 import math
 import sys
 from pathlib import Path
@@ -31,6 +26,7 @@ CUT = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 # gm/Id of one MP1 sub-device at 15.625 uA, as scripts/size_units.py prints it
 GM_OVER_ID = 4.173
 LSB = 1e-3 / 256
+DROP_LIMIT = 0.3e-3      # worst drop difference between 16-LSB units, review case R8
 
 # sub-device sizes (cells/unit_array.spice); MP1 in one finger, MP2 in two, merged by LVS;
 # fewer fingers keep the extracted netlist small for the whole-circuit benches
@@ -400,7 +396,7 @@ def report(layout, top, places, pads, plane, tab):
           f"{cost:.1f} um^2 a place, {cost * places_total:.0f} um^2 over the {places_total} places "
           f"({100 * cost * places_total / (box.width() * box.height()):.1f} % of the array)")
 
-    # one pad's stack, met5 to met1, then the met1 strip to the contacts (half a pad length, both ends)
+    # one pad's stack, met5 to met1: its cuts in parallel and a quarter of each pad's length of metal
     counts = next(iter(pads.values()))[0][2]
     pad_length = AVDD_PADS[0][1] - AVDD_PADS[0][0]
     stack_r = sum(CUT[name] / counts[name] for name in ("via1", "via2", "via3", "via4"))
@@ -444,6 +440,8 @@ def report(layout, top, places, pads, plane, tab):
     print(f"worst drop difference, 16-LSB units: {spread16 * 1e3:.4f} mV = {lsb16:.5f} LSB")
     print(f"worst drop difference, all units: {spread * 1e3:.4f} mV; worst unit's current error from it {lsb_all:.5f} LSB")
     print("extraction is capacitance only: no simulation sees these drops")
+    if spread16 > DROP_LIMIT:
+        sys.exit(f"R8: drop difference {spread16 * 1e3:.4f} mV is over {DROP_LIMIT * 1e3:.1f} mV")
 
 
 def picture(layout):
