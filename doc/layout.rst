@@ -278,7 +278,8 @@ from the mean of 15), times the 3.99-sigma point that the largest of 150 draws p
 The 3.2 sigma of the sizing would be 0.091 LSB, which the schematic's worst sample (0.090) all but meets; the
 kit's full mismatch model gives about 15 % more spread than the threshold term alone.
 
-`signoff run signoff/unit_array.toml -j 2` on 2026-12-20 ended SIGNOFF PASS in 1.9 minutes:
+`signoff run signoff/unit_array.toml -j 2` on 2026-12-20 ended SIGNOFF PASS in 2.4 minutes (KLayout on one
+thread):
 
 .. list-table::
    :header-rows: 1
