@@ -22,7 +22,9 @@ rhigh high highin 1k
 xbufon 0 0 0 dvdd dvdd gon sky130_fd_sc_hd__buf_2
 xbufoff highin 0 0 dvdd dvdd goff sky130_fd_sc_hd__buf_2
 
-xsw0 c0 acas gon goff goff ioutp ioutn ioutn unit_switch weight=16
+* unit 1's current sensed at its cascode output, since extraction renumbers the array's devices
+vsense0 c0 c0switch 0
+xsw0 c0switch acas gon goff goff ioutp ioutn ioutn unit_switch weight=16
 xsw1 c1 acas gon goff goff ioutp ioutn ioutn unit_switch weight=16
 xsw2 c2 acas gon goff goff ioutp ioutn ioutn unit_switch weight=16
 xsw3 c3 acas gon goff goff ioutp ioutn ioutn unit_switch weight=16
@@ -54,7 +56,7 @@ cloadn ioutn 0 4p
 
 .control
 let lsb = 1e-3 / 256
-save v(ioutp) v(iref) v(avdd) @m.xbias.xmncm.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xarray.xmp1_0a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarray.xmp1_0b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarray.xmp1_0c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xarray.xmp1_0d.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(ioutp) v(iref) v(avdd) @m.xbias.xmncm.msky130_fd_pr__nfet_g5v0d10v5[id] i(vsense0)
 
 * ratio at the corner's own supply
 op
@@ -79,7 +81,7 @@ let bias_shift_lsb = (vecmax(bias) - vecmin(bias)) / mean(bias) * 255
 echo "bias_shift_lsb = $&bias_shift_lsb"
 
 * one thermometer unit against the bias chain, scaled to full scale
-let unit = abs(@m.xarray.xmp1_0a.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xarray.xmp1_0b.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xarray.xmp1_0c.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xarray.xmp1_0d.msky130_fd_pr__pfet_g5v0d10v5[id])
+let unit = abs(i(vsense0))
 let unit_ratio = unit / bias
 let unit_shift_lsb = (vecmax(unit_ratio) - vecmin(unit_ratio)) / mean(unit_ratio) * 255
 echo "unit_shift_lsb = $&unit_shift_lsb"
