@@ -103,6 +103,13 @@ failing case, its severity, the fix, and the test or run that covers it.
      - None needed: the VSB inverters are the level shift, since VSB lies below DVDD at every corner. Their
        p devices are held off by 328 mV or more of reverse gate drive, and the gates cross at under 0.4 of VSB.
      - driver at every corner (figures in the datasheet, section Switch drive)
+   * - D2
+     - low
+     - The drawn array holds no p-tap and has no ground port, so its extraction leaves the substrate under it
+       as a node of its own (untied_substrate, about 7.6 pF, mostly to AVDD) that no bench ties to VSS.
+     - None in the block: it holds no NMOS, the kit's rules ask for no p-tap there, and the level above ties the
+       substrate. A VSS port and a p-tap ring would change the block's ports and need a review first.
+     - LVS and extraction of unit_array in its own configuration and in the models configuration
    * - A1
      - high
      - The first cut held MP2 at a fixed Vds (MP2's impact-ionization current, with its well on AVDD, moved
