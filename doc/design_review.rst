@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed by reading and hand calculation before design work (cases R), once more on the
 specification and the plan (cases S), and again when the active second cascode changed during design (cases A,
-from a reviewer who read only the specification and the changed plan). Each case below held. The table gives the
-failing case, its severity, the fix, and the test or run that covers it.
+from a reviewer who read only the specification and the changed plan). Cases C come from a review of the
+plan's parts not yet built, and cases D from the review of the first circuit and from the crossed corners. Each
+case below held. The table gives the failing case, its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +111,13 @@ failing case, its severity, the fix, and the test or run that covers it.
      - None in the block: it holds no NMOS, the kit's rules ask for no p-tap there, and the level above ties the
        substrate. A VSS port and a p-tap ring would change the block's ports and need a review first.
      - LVS and extraction of unit_array in its own configuration and in the models configuration
+   * - D3
+     - medium
+     - At fast devices, 125 C and AVDD 2.4 V with low resistors, MP3 kept 94 mV beyond saturation, since the
+       active cascode's offset follows the res_high_po corner.
+     - The offset resistor grew from 160 to 166 um, centring the spread between MP3's margin at low resistors and
+       MP2's at high ones (106 and 105 mV).
+     - headroom at ff_hot (the project's headroom_fast row); ``make crossed`` (doc/crossed_corners.rst)
    * - A1
      - high
      - The first cut held MP2 at a fixed Vds (MP2's impact-ionization current, with its well on AVDD, moved
