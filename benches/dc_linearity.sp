@@ -49,14 +49,17 @@ cloadn loadn 0 4p
 
 * ngspice's DC sweep needed gmin stepping at every point of this circuit, so each code
 * is held 60 ns in a transient instead, which settles it to well under 0.01 LSB; gear
-* integration, since the trapezoidal rule rings at the 20 ns steps that a held code allows
-.options method=gear
+* integration, since the trapezoidal rule rings at the 20 ns steps that a held code allows;
+* trtol=100 lets the step grow through each code's edges, since only the settled end of a
+* hold is read and Newton's tolerance alone sets it
+.options method=gear trtol=100
 .tran 20n {stop_time}
 
 .control
 set wr_singlescale
 save i(vsensep) i(vsensen)
 run
+rusage all
 wrdata linearity.txt i(vsensep) i(vsensen)
 .endc
 

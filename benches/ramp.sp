@@ -40,6 +40,7 @@ csdo sdo 0 5p
 set wr_singlescale
 save v(ioutp)
 run
+rusage all
 wrdata ramp.txt v(ioutp)
 .endc
 

@@ -40,6 +40,7 @@ csdo sdo 0 5p
 set wr_singlescale
 save v(ioutp) v(clk)
 run
+rusage all
 wrdata settle.txt v(ioutp) v(clk)
 .endc
 

@@ -29,10 +29,10 @@ def record_error(time, value, codes):
     return float(np.max(np.abs(line_errors(samples, codes))))
 
 
-def supply_currents(time, analog, digital, count):
-    """Mean AVDD and DVDD currents from the first sample window's start to the last one's stop."""
-    starts, stops = stimulus.sample_windows(count)
-    whole = (np.array([starts[0]]), np.array([stops[-1]]))
+def supply_currents(time, analog, digital):
+    """Mean AVDD and DVDD currents over one whole cycle of the supply record's sine."""
+    start, stop = stimulus.supply_window()
+    whole = (np.array([start]), np.array([stop]))
     return window_means(time, analog, whole)[0], window_means(time, digital, whole)[0]
 
 
@@ -52,10 +52,13 @@ def settle_time(time, value, start, stop, band):
     if not len(outside):
         return 0.0
     last = outside[-1]
-    times = time[inside]
+    times, distance = time[inside], np.abs(value[inside] - final)
     if last + 1 >= len(times):
         raise BadInput("the output had not settled by the end of its hold")
-    return times[last + 1] - start
+    # interpolate the band's edge between the last point outside and the next, so the figure
+    # does not move with the simulator's step
+    share = (distance[last] - band) / (distance[last] - distance[last + 1])
+    return times[last] + share * (times[last + 1] - times[last]) - start
 
 
 def step_settling(time, output, clock, codes, clock_level):
@@ -74,8 +77,9 @@ def step_settling(time, output, clock, codes, clock_level):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m model.dynamic")
-    parser.add_argument("record", choices=["ramp", "wave", "settle"])
-    parser.add_argument("file", help="wrdata output with one time column: time, output voltage, then clock voltage (settle) or AVDD and DVDD source currents (wave)")
+    parser.add_argument("record", choices=["ramp", "wave", "settle", "supply"])
+    parser.add_argument("file", help="wrdata output with one time column: time and output voltage (ramp, wave), then clock "
+                                     "voltage (settle); or time, AVDD and DVDD source currents (supply)")
     parser.add_argument("--dvdd", type=float, default=1.8, help="logic supply; the clock is read at half of it")
     args = parser.parse_args(argv)
     try:
@@ -86,11 +90,12 @@ def main(argv):
         elif args.record == "ramp":
             table = read_table(args.file, 2)
             print(f"max_err_lsb = {record_error(table[:, 0], table[:, 1], stimulus.ramp_codes()):.5f}")
+        elif args.record == "wave":
+            table = read_table(args.file, 2)
+            print(f"sample_err_lsb = {record_error(table[:, 0], table[:, 1], stimulus.sine_codes()):.5f}")
         else:
-            table = read_table(args.file, 4)
-            codes = stimulus.sine_codes()
-            print(f"sample_err_lsb = {record_error(table[:, 0], table[:, 1], codes):.5f}")
-            analog, digital = supply_currents(table[:, 0], -table[:, 2], -table[:, 3], len(codes))
+            table = read_table(args.file, 3)
+            analog, digital = supply_currents(table[:, 0], -table[:, 1], -table[:, 2])
             print(f"supply_ma = {(analog + digital) * 1e3:.5f}")
             print(f"avdd_ma = {analog * 1e3:.5f}")
             print(f"dvdd_ma = {digital * 1e3:.5f}")

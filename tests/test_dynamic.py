@@ -81,18 +81,47 @@ def test_command_fails_on_a_missing_file(capsys):
     assert "error:" in capsys.readouterr().out
 
 
-def test_wave_command_prints_error_and_supply(tmp_path, capsys):
+def test_wave_command_prints_the_sample_error(tmp_path, capsys):
     codes = stimulus.sine_codes()
     errors = np.zeros(len(codes))
     errors[20] = -0.3
     time, value = staircase(codes, errors, step=0.5e-9)
-    analog = -np.full_like(time, 1.2e-3)
-    digital = -np.where(np.arange(len(time)) % 2, 0.4e-3, 0.2e-3)
     path = tmp_path / "wave.txt"
-    np.savetxt(path, np.column_stack([time, value, analog, digital]))
+    np.savetxt(path, np.column_stack([time, value]))
     assert dynamic.main(["wave", str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["sample_err_lsb"]) == pytest.approx(0.3, abs=0.01)
+
+
+def test_supply_is_the_mean_over_one_sine_cycle(tmp_path, capsys):
+    start, stop = stimulus.supply_window()
+    time = np.arange(0, stop + 5e-9, 0.5e-9)
+    analog = -np.full_like(time, 1.2e-3)
+    digital = -np.where(np.arange(len(time)) % 2, 0.4e-3, 0.2e-3)
+    digital[time < start - 1e-9] = -5e-3
+    path = tmp_path / "supply.txt"
+    np.savetxt(path, np.column_stack([time, analog, digital]))
+    assert dynamic.main(["supply", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["avdd_ma"]) == pytest.approx(1.2, abs=1e-3)
     assert float(printed["dvdd_ma"]) == pytest.approx(0.3, abs=0.01)
     assert float(printed["supply_ma"]) == pytest.approx(1.5, abs=0.01)
+
+
+def test_supply_window_is_one_whole_cycle_of_changes():
+    codes = stimulus.supply_codes()
+    start, stop = stimulus.supply_window()
+    assert stop - start == pytest.approx(stimulus.SUPPLY_SAMPLES * stimulus.PERIOD)
+    inside = [k for k, edge in enumerate(stimulus.output_edges(len(codes))) if start <= edge < stop]
+    changes = sorted((codes[k - 1], codes[k]) for k in inside)
+    cycle = codes[2:]
+    assert changes == sorted((cycle[k - 1], cycle[k]) for k in range(len(cycle)))
+
+
+def test_settling_reads_between_the_simulators_points():
+    band = 0.5 * stimulus.LSB_VOLTS
+    for step in (0.01e-9, 1e-9, 3e-9):
+        time = np.arange(0, 100e-9, step)
+        value = 255 * stimulus.LSB_VOLTS * np.exp(-time / TAU)
+        settled = dynamic.settle_time(time, value, 0.0, time[-1], band)
+        assert settled == pytest.approx(TAU * np.log(255 / 0.5), abs=step**2 / (8 * TAU) + 1e-12)
