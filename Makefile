@@ -11,14 +11,20 @@ include logic.mk
 
 build: logic stimulus
 
-stimulus: build/stimulus/linearity.inc
+STIMULUS := $(addprefix build/stimulus/,linearity.inc readout.inc ramp.inc settle.inc wave.inc supply.inc)
 
-build/stimulus/linearity.inc: scripts/stimulus.py model/stimulus.py
+stimulus: $(STIMULUS)
+
+$(STIMULUS) &: scripts/stimulus.py model/stimulus.py
 	$(PYTHON) scripts/stimulus.py build/stimulus
 
-# the main job: the whole DAC, logic included, through a 20 MS/s ramp at typical
+# the main job: a 20 MS/s sine through the whole DAC, logic included, at typical, and its plot;
+# the supply deck, which only the supply_current row needs, is left out
 run: build
-	$(SIGNOFF) sim signoff/mitcas.toml ramp --corner tt
+	rm -rf build/run
+	MITCAS_WAVE_SUPPLY=0 $(SIGNOFF) sim signoff/mitcas.toml wave --corner tt --out build/run -j 1
+	$(PYTHON) scripts/plot_datasheet.py wave build/run/spec/wave/tt/wave.txt build/wave_tt.png \
+		--label "wave bench, tt, 3.3 V, 27 C"
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -34,10 +34,12 @@ rloadn ioutn 0 500
 cloadn ioutn 0 4p
 csdo sdo 0 5p
 
-.tran 1n {stop_time}
+.tran 1n {stop_time} 0 5n
 
 .control
 set wr_singlescale
+* ngspice cuts trtol to 1 for the whole circuit once a gate model is in it; keep its default
+set xtrtol=7
 save v(ioutp)
 run
 rusage all

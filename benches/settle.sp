@@ -34,10 +34,13 @@ rloadn ioutn 0 500
 cloadn ioutn 0 4p
 csdo sdo 0 5p
 
+* steps of at most 1 ns: longer trapezoidal steps read the settling tail early
 .tran 1n {stop_time}
 
 .control
 set wr_singlescale
+* ngspice cuts trtol to 1 for the whole circuit once a gate model is in it; keep its default
+set xtrtol=7
 save v(ioutp) v(clk)
 run
 rusage all

@@ -1,6 +1,6 @@
-MITCAS wave: the whole circuit with its logic, codes 0 and 255 then 64 samples of a sine at 20 MS/s
+MITCAS wave: the whole circuit with its logic as a gate model, codes 0 and 255 then 64 samples of a sine at 20 MS/s
 .include ../cells/mitcas.spice
-.include ../build/logic/mitcas_logic.spice
+.include ../build/logic/mitcas_logic_event.spice
 .include ../build/stimulus/wave.inc
 
 * supplies; the tester's drivers have their own
@@ -25,7 +25,7 @@ xbufferd6 pattern6 0 0 drive drive d6 sky130_fd_sc_hd__buf_2
 xbufferd7 pattern7 0 0 drive drive d7 sky130_fd_sc_hd__buf_2
 xbuffertest 0 0 0 drive drive test sky130_fd_sc_hd__buf_2
 
-xdut avdd dvdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 clk test ioutp ioutn sdo mitcas
+xdut avdd dvdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 clk test ioutp ioutn sdo mitcas_event
 
 * outputs, 500 ohm || 4 pF each
 rloadp ioutp 0 500
@@ -34,13 +34,16 @@ rloadn ioutn 0 500
 cloadn ioutn 0 4p
 csdo sdo 0 5p
 
-.tran 1n {stop_time}
+.tran 1n {stop_time} 0 5n
 
 .control
 set wr_singlescale
-save v(ioutp) i(vavdd) i(vdvdd)
+* ngspice cuts trtol to 1 for the whole circuit once a gate model is in it; keep its default
+set xtrtol=7
+save v(ioutp)
 run
-wrdata wave.txt v(ioutp) i(vavdd) i(vdvdd)
+rusage all
+wrdata wave.txt v(ioutp)
 .endc
 
 .end

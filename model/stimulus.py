@@ -31,6 +31,23 @@ def step_codes(hold=8):
     return [255] * hold + [0] * hold
 
 
+SUPPLY_SAMPLES = 16
+
+
+def supply_codes(samples=SUPPLY_SAMPLES):
+    """One cycle of a full-scale sine led in by its last two samples, so that every code change in the
+    supply window belongs to the periodic sine."""
+    sine = sine_codes(samples, 1)[2:]
+    return sine[-2:] + sine
+
+
+def supply_window(samples=SUPPLY_SAMPLES):
+    """(start, stop) of one whole sine cycle of supply_codes: from 20 ns before the clock edge that samples
+    the cycle's first code, after the lead-in's D change and falling edge, for samples clocks."""
+    start = edge(WARMUP + 2) - 20e-9
+    return start, start + samples * PERIOD
+
+
 def sample_windows(count):
     """(start, stop) of the window in which the output of code k is read: the end of its output period.
 

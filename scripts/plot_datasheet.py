@@ -32,7 +32,7 @@ def linearity(record, target, label):
 
 
 def wave(record, target, label):
-    table = read_table(record, 4)
+    table = read_table(record, 2)
     codes = stimulus.sine_codes()
     samples = window_means(table[:, 0], table[:, 1], stimulus.sample_windows(len(codes)))
     figure, axis = plt.subplots(figsize=(6, 2.8))
@@ -55,6 +55,7 @@ def main(argv):
     parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
     {"linearity": linearity, "wave": wave}[args.kind](args.record, args.target, args.label)
+    print(f"plot: {Path(args.target).resolve()}")
 
 
 if __name__ == "__main__":

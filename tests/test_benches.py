@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -22,7 +23,27 @@ def test_test_read_windows_follow_the_stimulus():
     assert float(width) == pytest.approx(stops[0] - starts[0], rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["ramp", "settle", "wave", "dc_linearity", "test_read"])
+@pytest.mark.parametrize("name", ["ramp", "settle", "wave", "wave_supply", "dc_linearity", "test_read"])
 def test_stimulus_exists_for_each_record(name):
     included = re.findall(r"(?m)^\.include \.\./build/stimulus/(\w+)\.inc", deck(name))
     assert included, f"{name} includes no generated stimulus"
+
+
+def test_wave_command_lists_every_kit_cell_of_its_decks():
+    config = tomllib.loads(Path("signoff/mitcas.toml").read_text())
+    (bench,) = [bench for bench in config["bench"] if bench["name"] == "wave"]
+    texts = [deck("wave"), deck("wave_supply")]
+    for text in list(texts):
+        for included in re.findall(r"(?m)^\.include \.\./(build/logic/\S+)", text):
+            path = Path(included)
+            if not path.is_file():
+                pytest.skip(f"{path} is not built; run make build")
+            texts.append(path.read_text())
+    used = set(re.findall(r"sky130_fd_sc_hd__\w+", "".join(texts)))
+    assert used <= set(bench["cell"])
+    assert set(config["library"]["cells"]) <= set(bench["cell"])
+
+
+def test_wave_decks_run_the_logic_as_the_plan_says():
+    assert re.search(r"(?m)^xdut .* mitcas_event$", deck("wave"))
+    assert re.search(r"(?m)^xdut .* mitcas$", deck("wave_supply"))
