@@ -18,13 +18,13 @@ stimulus: $(STIMULUS)
 $(STIMULUS) &: scripts/stimulus.py model/stimulus.py
 	$(PYTHON) scripts/stimulus.py build/stimulus
 
-# the main job: a 20 MS/s sine through the whole DAC, logic included, at typical, and its plot;
-# the supply deck, which only the supply_current row needs, is left out
+# the main job: a 20 MS/s sine through the whole DAC, logic included, at typical, and a plot of it
+# (scripts/plot_record.py needs no plotting library); the supply deck, which only the supply_current
+# row needs, is left out
 run: build
 	rm -rf build/run
 	MITCAS_WAVE_SUPPLY=0 $(SIGNOFF) sim signoff/mitcas.toml wave --corner tt --out build/run -j 1
-	$(PYTHON) scripts/plot_datasheet.py wave build/run/spec/wave/tt/wave.txt build/wave_tt.png \
-		--label "wave bench, tt, 3.3 V, 27 C"
+	$(PYTHON) scripts/plot_record.py build/run/spec/wave/tt/wave.txt build/wave_tt.png
 
 test: build
 	$(PYTHON) -m pytest -q tests
