@@ -54,7 +54,8 @@ failing case, its severity, the fix, and the test or run that covers it.
    * - R7
      - medium
      - DC linearity as a slow transient staircase puts the whole run near 340 CPU minutes.
-     - DC linearity as one warm-started DC sweep with the latches transparent.
+     - Each code held 60 ns in a transient with the latches transparent, gear integration and the step free
+       to grow through each code's edges (a DC sweep steps gmin at every point, dc_sweep_gmin.rst).
      - dc_linearity; CPU minutes of each bench in the README
    * - R8
      - medium

@@ -4,21 +4,156 @@ Benches over their CPU budget
 What was seen
 -------------
 
-Five benches run over the plan's CPU minutes (README, simulation cost): dc_linearity 6 to 10 against 1,
-settle 2.2 against 1, wave 18.5 against 6, ramp 40 against 10 and test_read 39 against 10. The logic as kit-cell
-transistors alone took about 5.4 CPU minutes per simulated microsecond at tt, and about 6 with the analog path.
+The CI run of 2026-12-20 spent about 510 CPU minutes, against the plan's 240 for the whole sign-off. The
+benches of the long records ran over their budgets (the architecture plan, section Benches and CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU min a run
+     - Budget a run
+   * - dc_linearity
+     - 13
+     - 8 to 12
+     - 3.5
+   * - wave
+     - 3
+     - 22 to 25
+     - 6
+   * - ramp
+     - 1
+     - 42
+     - 20
+   * - settle
+     - 3
+     - 2 to 3
+     - 2
+
+A profile (``rusage all`` after ``run``, kept in each of these decks) of settle at tt gave 3,397 timepoints for
+23 clocks (647 rejected), 13,279 Newton iterations and 96 s of device load in 124 s of transient, about 7 ms an
+iteration; dc_linearity at tt gave 10,808 timepoints (2,385 rejected) and 51,779 iterations in 467 s. The cost
+follows the iteration count, so the mends below are compared by iterations first: the machine was shared, and
+its seconds vary by a third from run to run.
 
 Cause
 -----
 
-ngspice spends about 0.1 s on each time point of the 1,200-transistor analog path, and every clock edge needs
-tens of points; the 2,700 transistors of the logic triple that. The DC sweep that dc_linearity was planned on
-needs gmin stepping at every point (dc_sweep_gmin.rst).
+- The event-driven logic put ngspice's truncation-error tolerance at 1 for the whole circuit. ngspice lowers
+  trtol from its default of 7 to 1 once any XSPICE device is in a circuit, and says so in the log ("Reducing trtol
+  to 1 for xspice 'A' devices"); ``.options trtol`` is then overridden, and only the control variable xtrtol
+  restores it. settle, ramp and test_read ran at a seventh of the default tolerance.
+- Steps were capped at 1 ns (``.tran 1n`` with no maximum step), so every quiet stretch between edges cost a point
+  a nanosecond: about 40 of the 120 points of a settle clock.
+- In dc_linearity, each code's 1 ns bit edges cost about 33 points, 10 of them rejected, though only the settled
+  end of a hold is read.
+- wave ran the logic as kit-cell transistors through its whole record, three times the device count of the
+  analog path, at every corner, where only the supply current at tt needs them.
 
-Mends so far
-------------
+Earlier scratch runs on settle at tt had found that ``.options bypass=1`` left the load time and iterations as
+they were, that gear integration took more iterations, and that a maximum step of 5 ns cut the iterations by a
+sixth; none of these is a cause.
 
-ramp, settle and test_read run the logic as an event-driven gate model (cosim_hang.rst); dc_linearity holds each
-code 60 ns with gear integration and 20 ns steps. Still to try: a shorter readout (the two conversions are sized
-for counts up to 121), the DC sweep once its convergence is understood, and the transistor logic only in the
-window where wave measures supply current.
+Mends
+-----
+
+Each mend's figures at tt, before and after, from ``signoff sim signoff/mitcas.toml BENCH --corner tt`` runs on
+2026-12-20 on this machine; ramp was tried on its first 32 codes (38 clocks), whose per-code sample means are
+compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, change
+     - Iterations
+     - CPU s
+     - Figures at tt
+     - Kept
+   * - settle, as it was
+     - 13,279
+     - 136
+     - settle_ns 14.654 (14.146 read between points)
+     -
+   * - settle, maximum step 5 ns
+     - 10,962
+     - 120
+     - 14.600 (14.147)
+     -
+   * - settle, ``.options trtol=20``
+     - 10,962
+     - 142
+     - 14.146: ngspice overrode it
+     -
+   * - settle, xtrtol=7, maximum step 5 ns
+     - 5,796
+     - 65
+     - 13.914: trapezoidal steps of 1.5 to 2.9 ns through the tail shorten the time constant by 4 %
+     -
+   * - settle, xtrtol=7, steps of at most 1 ns
+     - 8,338
+     - 90
+     - 14.087
+     - yes
+   * - settle, bit changes moved onto the falling clock edge
+     - 10,834
+     - 130
+     - 14.112
+     -
+   * - dc_linearity, as it was
+     - 51,779
+     - 467
+     - inl_lsb 0.02191, dnl_lsb 0.02860
+     -
+   * - dc_linearity, ``trtol=100`` with gear
+     - 17,981
+     - 195
+     - 0.02290, 0.02810; every code's current within 0.0022 LSB of the run before
+     - yes
+   * - dc_linearity, also 5 ns bit edges
+     - 15,237
+     - 142
+     - 0.02578, 0.03049; currents within 0.0041 LSB, less settled at the end of each hold
+     -
+   * - ramp, 32 codes, as it was
+     - 32,025
+     - 326
+     - largest error 0.01178 LSB
+     -
+   * - ramp, 32 codes, xtrtol=7, maximum step 5 ns
+     - 14,669
+     - 168
+     - 0.01176; every sample within 0.0015 LSB
+     - yes
+   * - ramp, 32 codes, also bit changes on the falling edge
+     - 13,368
+     - 127
+     - 0.01178; samples within 0.0004 LSB
+     -
+
+The tolerances held at tt are 0.005 LSB on inl_lsb, dnl_lsb, max_err_lsb and sample_err_lsb, 0.1 ns on
+settle_ns and 1 % on supply_ma.
+
+The settling figure read the first timepoint after the waveform's last exit from the band, so it moved with the
+step by up to a step: bypass had moved it 0.3 ns and a 5 ns maximum step 0.05 ns. It now interpolates the band's
+edge between the last point outside and the next; the same record reads 14.146 ns instead of 14.654 ns.
+
+settle keeps steps of at most 1 ns, since the trapezoidal rule over longer steps decays faster than the circuit
+and read the tail 0.2 ns early. ramp and wave read window means 40 ns after each edge and take 5 ns steps.
+dc_linearity lets gear's steps grow through each code's edges (``trtol=100``): a held code's value at the end of
+its hold is Newton's solution of the settled circuit, whatever path the steps took to it. The same change with
+5 ns bit edges saved a quarter more but left the codes 0.004 LSB less settled, so the edges stay at 1 ns.
+
+Moving the bit changes onto the falling clock edge saved 9 % of ramp's iterations, but the stimulus writer serves
+test_read too, and it is left for later.
+
+wave is now a command bench (scripts/wave_bench.py) that runs two decks on the netlist signoff supplies: the sine
+record (benches/wave.sp) with the event-driven logic at every corner, and at tt a supply deck
+(benches/wave_supply.sp) with the kit-cell logic through one cycle of a 16-sample full-scale sine, 16 clocks
+averaged from 20 ns before the clock that samples the cycle's first code, so every code change inside the window
+belongs to the periodic sine.
+
+Results
+-------
+
+RESULTS_TABLE

@@ -22,5 +22,6 @@ Fix
 The long benches (ramp, settle, test_read) run the logic as an event-driven gate model instead: Yosys maps the
 same RTL onto generic gates and flip-flops, and scripts/logic_to_xspice.py writes them as ngspice's XSPICE
 primitives, with bridges to DVDD levels and a kit buffer on every output, so the analog blocks still see kit
-cells' edges. The benches where supply current counts (wave) run the logic as kit-cell transistors, which take
-about 10 CPU minutes per simulated microsecond with the analog path.
+cells' edges. Only the supply deck of the wave bench, where supply current counts, runs the logic as kit-cell
+transistors, which take about 4.5 CPU minutes per simulated microsecond with the analog path
+(bench_cost.rst).

@@ -20,5 +20,6 @@ Fix
 ---
 
 dc_linearity holds each code 60 ns in a transient with the latches transparent: each solution starts from the
-last one, and a code settles to well under 0.01 LSB. fs_supply keeps its 25-point DC sweep of AVDD and pays the
-gmin stepping.
+last one, and a code settles to well under 0.01 LSB. Its steps grow freely through each code's edges
+(trtol=100), since only the settled end of a hold is read (bench_cost.rst). fs_supply keeps its 25-point DC
+sweep of AVDD and pays the gmin stepping.
