@@ -123,11 +123,11 @@ Results
      - 0.044 % (ff_hot)
    * - Settling of a full-scale step to 0.5 LSB
      - 40 ns
-     - 14.65 ns
-     - 14.65 ns (tt)
+     - 14.09 ns
+     - 14.50 ns (ss_cold)
    * - Supply current, 20 MS/s sine, AVDD plus DVDD
      - 2.7 mA
-     - 1.305 mA
+     - 1.308 mA
      -
    * - Start-up after a 10 us supply ramp
      - 20 us
@@ -142,7 +142,10 @@ Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; 
 DVDD 1.95 V. The README's results table gives every row and its status.
 
 Figures are from the schematic with estimated wire loads, since the array is not drawn yet, from
-``signoff sim signoff/mitcas.toml BENCH --corner CORNER`` runs on 2026-12-19.
+``signoff sim signoff/mitcas.toml BENCH --corner CORNER`` runs on 2026-12-19; settling and supply current from
+runs on 2026-12-20. Settling is read where the output last crosses the band's edge, between simulation points.
+Supply current is the mean over one cycle of a full-scale 16-sample sine (1.25 MHz) with the logic as kit-cell
+transistors.
 
 .. image:: plots/linearity_tt_sample_1.png
    :alt: INL and DNL of both outputs, tt, mismatch sample 1
