@@ -80,10 +80,10 @@ compared.
      - 120
      - 14.600 (14.147)
      -
-   * - settle, ``.options trtol=20``
+   * - settle, maximum step 5 ns and ``.options trtol=20``
      - 10,962
      - 142
-     - 14.146: ngspice overrode it
+     - 14.146: ngspice overrode the option
      -
    * - settle, xtrtol=7, maximum step 5 ns
      - 5,796
@@ -156,4 +156,87 @@ belongs to the periodic sine.
 Results
 -------
 
-RESULTS_TABLE
+Each bench once at each corner its rows name, with the decks as committed, from ``signoff sim
+signoff/mitcas.toml BENCH --corner CORNER -j 1`` runs on 2026-12-20 (``--samples 0`` at ss_cold and ff_hot for
+dc_linearity). CPU seconds are ngspice's elapsed time from each run's profile, three runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - CPU s
+     - Before
+   * - dc_linearity
+     - tt
+     - inl_lsb 0.02290, dnl_lsb 0.02810
+     - 144
+     - 467
+   * - dc_linearity
+     - ten samples at tt
+     - inl_lsb 0.08462 to 0.13706, dnl_lsb 0.06355 to 0.13450
+     - 132 to 203
+     - about 460 (sample 1)
+   * - dc_linearity
+     - ss_cold
+     - inl_lsb 0.02238, dnl_lsb 0.02507
+     - 158
+     -
+   * - dc_linearity
+     - ff_hot
+     - inl_lsb 0.02311, dnl_lsb 0.03232
+     - 135
+     -
+   * - settle
+     - tt
+     - settle_ns 14.087
+     - 85
+     - 136
+   * - settle
+     - ss_cold
+     - settle_ns 14.497
+     - 108
+     -
+   * - settle
+     - ff_hot
+     - settle_ns 14.026
+     - 92
+     -
+   * - wave
+     - tt
+     - sample_err_lsb 0.1051; supply_ma 1.3077 (avdd_ma 1.1479, dvdd_ma 0.1598)
+     - 267 and 305
+     - 22 to 25 minutes in CI
+   * - wave
+     - ss_cold
+     - sample_err_lsb 0.0921
+     - 295
+     -
+   * - wave
+     - ff_hot
+     - sample_err_lsb 0.0776
+     - 308
+     -
+   * - ramp
+     - tt
+     - max_err_lsb 0.01708
+     - 925
+     - 42 minutes in CI
+
+Against the CI run before, at tt: inl_lsb 0.022 and dnl_lsb 0.029 (the run here before the change: 0.02191 and
+0.02860), settle_ns 14.65 (14.15 read between points), max_err_lsb 0.013, sample_err_lsb 0.153 and supply_ma
+1.305. dc_linearity, settle and ramp hold within their tolerances; the ramp's 0.004 LSB is within 0.005, though
+its 32-code trial moved 0.0015 at most, and a whole-ramp run as before (42 minutes) was not repeated here.
+
+supply_ma reads 0.2 % above the record before: the window is now one cycle of a 16-sample sine, whose codes
+change by 32 a sample on average against 24 in the 64-sample record, so the logic and the drivers toggle more.
+
+sample_err_lsb is 0.05 LSB lower at each corner, more than the tolerance: the gate model reads the record's first
+full-scale sample 0.04 LSB lower than the kit-cell logic does (wave_logic_model.rst). The change is real, in the
+logic model, not in the step control.
+
+Still open: the plan's six minutes a wave run is met at ss_cold and ff_hot but not at tt, where the supply deck
+adds five; the four benches take about 74 CPU minutes where they took about 250, and test_read, which runs the
+gate model too and so also ran at trtol 1, is the largest cost left. Sharing each unit driver's clock inverse
+was not tried: the drivers hold 680 of the 1,150 transistors, but the inverse is 2 of each driver's 34.
