@@ -1,4 +1,4 @@
-MITCAS wave supply: the whole circuit with its logic as kit-cell transistors, one cycle of a 16-sample sine at 20 MS/s
+MITCAS wave supply: the whole circuit with its logic as kit-cell transistors, one cycle of an 8-sample sine at 20 MS/s
 .include ../cells/mitcas.spice
 .include ../build/logic/mitcas_logic.spice
 .include ../build/stimulus/supply.inc

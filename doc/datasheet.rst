@@ -107,12 +107,12 @@ Results
      - Worst corner
    * - INL, DC, 256 codes
      - 0.75 LSB
-     - 0.022 LSB
+     - 0.023 LSB
      - 0.137 LSB (mismatch sample at tt)
    * - DNL, DC
      - 0.5 LSB
-     - 0.029 LSB
-     - 0.127 LSB (mismatch sample at tt)
+     - 0.028 LSB
+     - 0.135 LSB (mismatch sample at tt)
    * - Full-scale shift, AVDD 2.4 to 3.6 V
      - 0.25 LSB
      - 0.105 LSB
@@ -127,7 +127,7 @@ Results
      - 14.50 ns (ss_cold)
    * - Supply current, 20 MS/s sine, AVDD plus DVDD
      - 2.7 mA
-     - 1.308 mA
+     - 1.311 mA
      -
    * - Start-up after a 10 us supply ramp
      - 20 us
@@ -143,8 +143,8 @@ DVDD 1.95 V. The README's results table gives every row and its status.
 
 Figures are from the schematic with estimated wire loads, since the array is not drawn yet, from
 ``signoff sim signoff/mitcas.toml BENCH --corner CORNER`` runs on 2026-12-19; settling and supply current from
-runs on 2026-12-20. Settling is read where the output last crosses the band's edge, between simulation points.
-Supply current is the mean over one cycle of a full-scale 16-sample sine (1.25 MHz) with the logic as kit-cell
+runs on 2026-12-20, INL and DNL too. Settling is read where the output last crosses the band's edge, between simulation points.
+Supply current is the mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell
 transistors.
 
 .. image:: plots/linearity_tt_sample_1.png

@@ -31,7 +31,7 @@ def step_codes(hold=8):
     return [255] * hold + [0] * hold
 
 
-SUPPLY_SAMPLES = 16
+SUPPLY_SAMPLES = 8
 
 
 def supply_codes(samples=SUPPLY_SAMPLES):

@@ -48,8 +48,8 @@ Cause
   a nanosecond: about 40 of the 120 points of a settle clock.
 - In dc_linearity, each code's 1 ns bit edges cost about 33 points, 10 of them rejected, though only the settled
   end of a hold is read.
-- wave ran the logic as kit-cell transistors through its whole record, three times the device count of the
-  analog path, at every corner, where only the supply current at tt needs them.
+- wave ran the logic as kit-cell transistors (about 2,700, more than twice the analog path's 1,150) through its
+  whole record at every corner, where only the supply current at tt needs them.
 
 Earlier scratch runs on settle at tt had found that ``.options bypass=1`` left the load time and iterations as
 they were, that gear integration took more iterations, and that a maximum step of 5 ns cut the iterations by a
@@ -59,8 +59,8 @@ Mends
 -----
 
 Each mend's figures at tt, before and after, from ``signoff sim signoff/mitcas.toml BENCH --corner tt`` runs on
-2026-12-20 on this machine; ramp was tried on its first 32 codes (38 clocks), whose per-code sample means are
-compared.
+2026-12-20 on this machine; settle_ns is read between points (below) throughout, and ramp was tried on its first
+32 codes (38 clocks), whose per-code sample means are compared.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +73,12 @@ compared.
    * - settle, as it was
      - 13,279
      - 136
-     - settle_ns 14.654 (14.146 read between points)
+     - settle_ns 14.146 (14.654 on the old reading)
      -
    * - settle, maximum step 5 ns
      - 10,962
      - 120
-     - 14.600 (14.147)
+     - 14.147 (14.600)
      -
    * - settle, maximum step 5 ns and ``.options trtol=20``
      - 10,962
@@ -95,7 +95,7 @@ compared.
      - 90
      - 14.087
      - yes
-   * - settle, bit changes moved onto the falling clock edge
+   * - settle, maximum step 5 ns, bit changes moved onto the falling clock edge
      - 10,834
      - 130
      - 14.112
@@ -149,9 +149,10 @@ test_read too, and it is left for later.
 
 wave is now a command bench (scripts/wave_bench.py) that runs two decks on the netlist signoff supplies: the sine
 record (benches/wave.sp) with the event-driven logic at every corner, and at tt a supply deck
-(benches/wave_supply.sp) with the kit-cell logic through one cycle of a 16-sample full-scale sine, 16 clocks
-averaged from 20 ns before the clock that samples the cycle's first code, so every code change inside the window
-belongs to the periodic sine.
+(benches/wave_supply.sp) with the kit-cell logic through one cycle of an 8-sample full-scale sine (2.5 MHz), 8
+clocks averaged from 20 ns before the clock that samples the cycle's first code, so every code change inside the
+window belongs to the periodic sine. A 16-sample cycle read 1.3077 mA in 305 s of supply deck, the 8-sample cycle
+1.3111 mA in 203 s; the shorter one is kept, which brings the three wave runs within their 18 minutes.
 
 Results
 -------
@@ -205,8 +206,8 @@ dc_linearity). CPU seconds are ngspice's elapsed time from each run's profile, t
      -
    * - wave
      - tt
-     - sample_err_lsb 0.1051; supply_ma 1.3077 (avdd_ma 1.1479, dvdd_ma 0.1598)
-     - 267 and 305
+     - sample_err_lsb 0.1051; supply_ma 1.3111 (avdd_ma 1.1479, dvdd_ma 0.1632)
+     - 241 and 194
      - 22 to 25 minutes in CI
    * - wave
      - ss_cold
@@ -229,14 +230,16 @@ Against the CI run before, at tt: inl_lsb 0.022 and dnl_lsb 0.029 (the run here 
 1.305. dc_linearity, settle and ramp hold within their tolerances; the ramp's 0.004 LSB is within 0.005, though
 its 32-code trial moved 0.0015 at most, and a whole-ramp run as before (42 minutes) was not repeated here.
 
-supply_ma reads 0.2 % above the record before: the window is now one cycle of a 16-sample sine, whose codes
-change by 32 a sample on average against 24 in the 64-sample record, so the logic and the drivers toggle more.
+supply_ma reads 0.5 % above the record before: the window is now one cycle of an 8-sample sine, whose codes
+change by 64 a sample on average against 24 in the 64-sample record, so the logic and the drivers toggle more;
+avdd_ma is the same in the 8- and 16-sample windows, and dvdd_ma grows with the toggling (0.1598 to 0.1632 mA).
 
 sample_err_lsb is 0.05 LSB lower at each corner, more than the tolerance: the gate model reads the record's first
 full-scale sample 0.04 LSB lower than the kit-cell logic does (wave_logic_model.rst). The change is real, in the
 logic model, not in the step control.
 
-Still open: the plan's six minutes a wave run is met at ss_cold and ff_hot but not at tt, where the supply deck
-adds five; the four benches take about 74 CPU minutes where they took about 250, and test_read, which runs the
-gate model too and so also ran at trtol 1, is the largest cost left. Sharing each unit driver's clock inverse
+Still open: the plan's six minutes a wave run is met at ss_cold and ff_hot but not at tt (7.3), where the supply
+deck adds three, though the three runs together stay within 18; the four benches take about 72 CPU minutes where
+they took about 250, and test_read, which runs the gate model too and so also ran at trtol 1, is the largest cost
+left. Sharing each unit driver's clock inverse
 was not tried: the drivers hold 680 of the 1,150 transistors, but the inverse is 2 of each driver's 34.

@@ -42,7 +42,7 @@ scripts/plot_datasheet.py from the records of earlier `signoff sim` runs of the 
 | fs_ratio (%, the project's own row) | -2 to 2 | 0.022 | -0.028 | 0.044 | met |
 | headroom (mV) | at least 100 | | 163.0 | | met |
 | settling (ns) | at most 40 | 14.09 | 14.50 | 14.03 | met |
-| supply_current (mA) | at most 2.7 | 1.308 | | | met |
+| supply_current (mA) | at most 2.7 | 1.311 | | | met |
 | function_ramp (LSB) | at most 1 | 0.017 | | | met |
 | function_wave (LSB) | at most 1 | 0.105 | 0.092 | 0.078 | met |
 | test_read (LSB, two samples) | at most 0.03 | 0.0064, 0.0037 | 2.15, no value | 0.020, 0.0030 | open |
@@ -93,7 +93,7 @@ runs of 2026-12-20 after the cost work (doc/failures/bench_cost.rst); the rest a
 | fs_supply | 0.5 | 0.5 | | 3 |
 | headroom | 0.3 | 0.3 | | 1, and 1 more with the planted fault |
 | settle | 2 | 1.4 to 1.8 | 2 to 3 | 3 |
-| wave | 6 | 4.9 and 5.1; 9.5 at tt with its supply deck | 22 to 25 | 3 |
+| wave | 6 | 4.9 and 5.1; 7.3 at tt with its supply deck | 22 to 25 | 3 |
 | ramp | 20 | 15.4 | 42 | 1 |
 | test_read | 12 | 42 to 46 | | 6 (three corners, two samples) |
 | stability | 1 | 1 | | 3 |
@@ -101,5 +101,5 @@ runs of 2026-12-20 after the cost work (doc/failures/bench_cost.rst); the rest a
 | integ_range (the project's own) | | 0.3 | | 3 |
 
 The CI run before the cost work took about 83 minutes on 8 cores (about 510 CPU minutes). The four benches above
-now take about 74 CPU minutes in all where they took about 250, which puts the whole run near 335; test_read, at
+now take about 72 CPU minutes in all where they took about 250, which puts the whole run near 330; test_read, at
 about 264, is most of what stands above the plan's 240.
