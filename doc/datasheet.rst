@@ -142,9 +142,9 @@ Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; 
 DVDD 1.95 V. The README's results table gives every row and its status.
 
 Figures are from the schematic with estimated wire loads, since the array is not drawn yet, from
-``signoff sim signoff/mitcas.toml BENCH --corner CORNER`` runs on 2026-12-19; settling and supply current from
-runs on 2026-12-20, INL and DNL too. Settling is read where the output last crosses the band's edge, between simulation points.
-Supply current is the mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell
+``signoff sim signoff/mitcas.toml BENCH --corner CORNER`` runs on 2026-12-19; INL, DNL, settling and supply
+current from runs on 2026-12-20. Settling is read where the output last crosses the band's edge, between
+simulation points. Supply current is the mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell
 transistors.
 
 .. image:: plots/linearity_tt_sample_1.png
