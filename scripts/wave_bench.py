@@ -53,7 +53,7 @@ def main():
     simulate("wave", folder)
     print(measure("wave", folder / "wave.txt"), end="")
 
-    # supply current at typical only, with the logic as kit-cell transistors
+    # supply current at typical only, with the logic as kit-cell transistors; make's main job leaves it out
     if corner == "tt" and os.environ.get("MITCAS_WAVE_SUPPLY", "1") != "0":
         simulate("wave_supply", folder)
         print(measure("supply", folder / "supply.txt"), end="")

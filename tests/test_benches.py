@@ -47,3 +47,11 @@ def test_wave_command_lists_every_kit_cell_of_its_decks():
 def test_wave_decks_run_the_logic_as_the_plan_says():
     assert re.search(r"(?m)^xdut .* mitcas_event$", deck("wave"))
     assert re.search(r"(?m)^xdut .* mitcas$", deck("wave_supply"))
+
+
+@pytest.mark.parametrize("name", ["ramp", "settle", "wave"])
+def test_gate_model_records_keep_the_default_truncation_tolerance(name):
+    text = deck(name)
+    assert "mitcas_logic_event.spice" in text
+    control = text[text.index(".control"):]
+    assert control.index("set xtrtol=7") < control.index("\nrun\n")
