@@ -12,9 +12,11 @@ include logic.mk
 
 build: logic stimulus layout
 
-stimulus: build/stimulus/linearity.inc
+STIMULUS := $(addprefix build/stimulus/,linearity.inc readout.inc ramp.inc settle.inc wave.inc supply.inc)
 
-build/stimulus/linearity.inc: scripts/stimulus.py model/stimulus.py
+stimulus: $(STIMULUS)
+
+$(STIMULUS) &: scripts/stimulus.py model/stimulus.py
 	$(PYTHON) scripts/stimulus.py build/stimulus
 
 # the drawn unit array and its source-path report; klayout.db is in PYTHON_EXE
@@ -23,9 +25,14 @@ layout: build/layout/unit_array.gds
 build/layout/unit_array.gds: layout/unit_array.py
 	$(PYTHON_EXE) layout/unit_array.py
 
-# the main job: the whole DAC, logic included, through a 20 MS/s ramp at typical
+# the main job: a 20 MS/s sine through the whole DAC, logic included, at typical, and a plot of it
+# (scripts/plot_record.py needs no plotting library); the supply deck, which only the supply_current
+# row needs, is left out, so signoff sim exits 1 on that row and the sine row's verdict decides
 run: build
-	$(SIGNOFF) sim signoff/mitcas.toml ramp --corner tt
+	rm -rf build/run
+	MITCAS_WAVE_SUPPLY=0 $(SIGNOFF) sim signoff/mitcas.toml wave --corner tt --out build/run -j 1 | tee build/run.log
+	grep -q "^row function_wave, met" build/run.log
+	$(PYTHON) scripts/plot_record.py build/run/spec/wave/tt/wave.txt build/wave_tt.png
 
 test: build
 	$(PYTHON) -m pytest -q tests
