@@ -64,7 +64,7 @@ Two commands do all the set-up:
 | `make test` | runs the measurement code's tests (pytest), then `signoff run` whole on each configuration in signoff/ |
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Yosys
-(with read_slang) and Python 3 with NumPy and pytest; `.ci/run` installs what a clean machine
+(with read_slang), Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
 lacks and calls `make test`. The last line of `signoff run` is its verdict, and only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff/pending, which CI prints.
 
