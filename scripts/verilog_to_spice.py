@@ -15,6 +15,9 @@ PORT_ORDER = (
     + ["IRST", "SDO"]
 )
 
+# sdo leaves the block for 5 pF of pad or test logic; a buf_16 settles it within half a clock at ss_cold
+DRIVERS = {"SDO": "sky130_fd_sc_hd__buf_16"}
+
 IDENTIFIER = r"\\\S+\s|[A-Za-z_][\w$]*(?:\s*\[\d+\])?"
 
 
@@ -144,12 +147,13 @@ def main():
 
     # node names
     nodes = {}
-    used = set(PORT_ORDER)
+    used = set(PORT_ORDER) | {f"N_{port}_LAUNCH" for port in DRIVERS}
 
     def node(net):
         root = find(net)
         if root in port_map:
-            return port_map[root]
+            port = port_map[root]
+            return f"n_{port.lower()}_launch" if port in DRIVERS else port
         if root not in nodes:
             base = "n_" + re.sub(r"[^\w]", "_", root).strip("_")
             name, index = base, 1
@@ -183,6 +187,11 @@ def main():
             fail(f"{name} ({cell}) has pins the kit cell lacks: {sorted(stray)}")
         instance = "x" + re.sub(r"[^\w]", "_", name).strip("_")
         lines.append(f"{instance} {' '.join(terminals)} {cell}")
+    for port, cell in DRIVERS.items():
+        if cell not in cell_pins:
+            fail(f"{cell} is not in {args.cells}")
+        terminals = {"A": f"n_{port.lower()}_launch", "X": port, **SUPPLY_PINS}
+        lines.append(f"xdriver_{port.lower()} {' '.join(terminals[pin] for pin in cell_pins[cell])} {cell}")
     lines.append(f".ends {args.top}")
 
     with open(args.output, "w") as handle:
