@@ -34,17 +34,22 @@ rloadn ioutn 0 500
 cloadn ioutn 0 4p
 csdo sdo 0 5p
 
+* hold trtol at its default of 7: ngspice drops it to 1 once XSPICE gates are present,
+* which adds a third more time points at each clock edge
+.options xtrtol=7
+
 .control
 set wr_singlescale
-save v(ioutp) v(clk) v(sdo) v(xdut.xcore.vint)
+save v(ioutp)
 
-* unit currents at codes 0, 16, ..., 240, each held 4 clocks
-tran 1n 3500n
+* unit currents at codes 0, 16, ..., 240, each held 2 clocks
+tran 1n 1900n 0 25n
+rusage all
 wrdata levels.txt v(ioutp)
 let levels = vector(16)
 let index = 0
 while index < 16
-  let stop = 4.98e-07 + 2e-07 * index
+  let stop = 3.98e-07 + 1e-07 * index
   let start = stop - 5.8e-08
   meas tran level avg v(ioutp) from=$&start to=$&stop
   let levels[index] = level
@@ -72,6 +77,20 @@ end
 echo "unit_large = $&large"
 echo "unit_small = $&small"
 
+* expected counts, with the master taken as the mean unit
+* the margin of 32 counts holds the master's mismatch and the mirror's 3-sigma ratio error
+* of 22 counts; a count past it loses the second frame, so the reading fails
+let lsb = (levels[15] - levels[0]) / 240
+let count_large = 64 * (17 - most / lsb) + 2
+let count_small = 64 * (17 - least / lsb) + 2
+let read_stop = 5e-08 * (185 + count_large + count_small + 2 * 32) + 1e-08
+let read_watch = 5e-08 * (112 + count_large + 32)
+echo "count_large_expected = $&count_large"
+echo "count_small_expected = $&count_small"
+set read_stop = "$&read_stop"
+set read_watch = "$&read_watch"
+set first_unit = "$&large"
+
 * conversions: D[3:0] names the unit, 1 to 15
 let first = large + 1
 let second = small + 1
@@ -93,9 +112,51 @@ alterparam second_bit2 = $&bit2
 alterparam second_bit3 = $&bit3
 alterparam readout_mode = 1
 reset
-tran 1n 21350n
+
+* serial output, integrator and the units' test switches
+save v(clk) v(sdo) v(xdut.irst) v(xdut.xcore.vint)
+save @m.xdut.xcore.xanalog.xswitch0.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch1.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch2.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch3.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch4.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch5.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch6.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch7.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch8.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch9.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch10.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id]
+
+* end at the rise of IRST after the second conversion, one clock after its frame
+stop when time > $read_watch when v(xdut.irst) > 0.7
+tran 1n $read_stop 0 25n
+rusage all
 wrdata readout.txt v(clk) v(sdo)
-meas tran vint_peak_v max v(xdut.xcore.vint) from=1.2u to=21u
+meas tran vint_peak_v max v(xdut.xcore.vint) from=1.2u
+
+* leakage of the 14 off test switches into TSUM, during the first integration
+meas tran ot0 avg @m.xdut.xcore.xanalog.xswitch0.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot1 avg @m.xdut.xcore.xanalog.xswitch1.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot2 avg @m.xdut.xcore.xanalog.xswitch2.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot3 avg @m.xdut.xcore.xanalog.xswitch3.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot4 avg @m.xdut.xcore.xanalog.xswitch4.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot5 avg @m.xdut.xcore.xanalog.xswitch5.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot6 avg @m.xdut.xcore.xanalog.xswitch6.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot7 avg @m.xdut.xcore.xanalog.xswitch7.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot8 avg @m.xdut.xcore.xanalog.xswitch8.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot9 avg @m.xdut.xcore.xanalog.xswitch9.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot10 avg @m.xdut.xcore.xanalog.xswitch10.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot11 avg @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot12 avg @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot13 avg @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran ot14 avg @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+compose ot values $&ot0 $&ot1 $&ot2 $&ot3 $&ot4 $&ot5 $&ot6 $&ot7 $&ot8 $&ot9 $&ot10 $&ot11 $&ot12 $&ot13 $&ot14
+let tsum_leak_na = -1e9 * (15 * mean(ot) - ot[$first_unit])
+echo "tsum_leak_na = $&tsum_leak_na"
 .endc
 
 .end

@@ -111,11 +111,14 @@ def staircase_sources(count=256, level="{dvdd}"):
     return lines
 
 
-READ_HOLD = 4
+READ_HOLD = 2
 READ_TEST_RISE = 100e-9
 READ_SWITCH = 2e-6
-READ_CONVERSION_CLOCKS = 1 + 16 + 64 + 121 + 9
-READ_STOP = READ_TEST_RISE + 3 * PERIOD + 2 * READ_CONVERSION_CLOCKS * PERIOD
+READ_CONVERSION_CLOCKS = 16 + 64 + 1 + 9
+READ_FRAME_CLOCKS = round(READ_TEST_RISE / PERIOD) + 3 + 2 * READ_CONVERSION_CLOCKS
+READ_WATCH_CLOCKS = round(READ_TEST_RISE / PERIOD) + 3 + READ_CONVERSION_CLOCKS + 17
+READ_MARGIN = 32
+READ_TAIL = 10e-9
 
 
 def read_codes():
@@ -131,6 +134,22 @@ def read_windows():
 
 def read_stair_stop():
     return read_windows()[1][-1] + 2e-9
+
+
+def read_stop(count_large, count_small):
+    """End of the readout, READ_TAIL after the rising edge that samples the second frame's last bit.
+
+    TEST rises at READ_TEST_RISE and passes two synchronizer flops and the idle state, and each conversion
+    then takes its setup, integration, count, stop clock and frame. Each count may run READ_MARGIN past the
+    value expected for it; a longer one cuts the second frame, which the reading rejects.
+    """
+    return PERIOD * (READ_FRAME_CLOCKS + count_large + count_small + 2 * READ_MARGIN) + READ_TAIL
+
+
+def read_watch(count_large):
+    """A time at which IRST is low in the second conversion while the first count stays within its margin:
+    the rise of IRST after it ends the readout, one clock after the second frame's last bit."""
+    return PERIOD * (READ_WATCH_CLOCKS + count_large + READ_MARGIN)
 
 
 def readout_sources(level="{dvdd}"):

@@ -60,8 +60,9 @@ def synthetic_run(folder, counts, logged=(8, 3)):
     currents[3] -= 0.3e-6
     levels = np.concatenate([[0.0], np.cumsum(currents)])
     starts, stops = stimulus.read_windows()
+    changes = stops + 2e-9 - stimulus.READ_HOLD * stimulus.PERIOD
     time = np.arange(0, stimulus.read_stair_stop(), 1e-9)
-    index = np.clip(np.searchsorted(starts - 100e-9, time) - 1, 0, 15)
+    index = np.clip(np.searchsorted(changes, time, side="right") - 1, 0, 15)
     np.savetxt(folder / "levels.txt", np.column_stack([time, levels[index]]))
     period, step = 50e-9, 1e-9
     bits = [0] * 10 + shifted(counts[0]) + [0] * 40 + shifted(counts[1]) + [0] * 10
@@ -98,4 +99,14 @@ def test_reading_with_a_missing_file_fails(tmp_path):
 
     synthetic_run(tmp_path, (60, 105))
     (tmp_path / "readout.txt").unlink()
+    assert tester.main([str(tmp_path)]) == 1
+
+
+def test_reading_with_the_second_frame_cut_fails(tmp_path):
+    from model import tester
+
+    synthetic_run(tmp_path, (60, 105))
+    readout = np.loadtxt(tmp_path / "readout.txt")
+    cut = (10 + 9 + 40 + 6) * 50e-9
+    np.savetxt(tmp_path / "readout.txt", readout[readout[:, 0] < cut])
     assert tester.main([str(tmp_path)]) == 1
