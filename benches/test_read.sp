@@ -114,31 +114,33 @@ alterparam readout_mode = 1
 reset
 
 * serial output, integrator and the units' test switches
-save v(clk) v(sdo) v(xdut.irst) v(xdut.xcore.vint)
-save @m.xdut.xcore.xanalog.xswitch0.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch1.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch2.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch3.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch4.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch5.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch6.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch7.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch8.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch9.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch10.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id]
+save v(clk) v(sdo) v(xdut.irst) v(xdut.cmp) v(xdut.xcore.vint) v(xdut.xcore.xanalog.vcm)
+save @m.xdut.xcore.xanalog.xswitch0.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch0.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch1.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch1.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch2.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch2.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch3.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch3.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch4.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch4.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch5.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch5.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch6.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch6.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch7.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch7.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch8.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch8.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch9.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch9.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch10.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch10.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
+save @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
 
 * end at the rise of IRST after the second conversion, one clock after its frame
 stop when time > $read_watch when v(xdut.irst) > 0.7
 tran 1n $read_stop 0 25n
 rusage all
 wrdata readout.txt v(clk) v(sdo)
+wrdata integrator.txt v(xdut.xcore.vint) v(xdut.xcore.xanalog.vcm) v(xdut.cmp)
 meas tran vint_peak_v max v(xdut.xcore.vint) from=1.2u
 
 * leakage of the 14 off test switches into TSUM, during the first integration
+* ngspice gives a p-channel's drain current positive out of the drain and its drain junction's positive into it
 meas tran ot0 avg @m.xdut.xcore.xanalog.xswitch0.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
 meas tran ot1 avg @m.xdut.xcore.xanalog.xswitch1.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
 meas tran ot2 avg @m.xdut.xcore.xanalog.xswitch2.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
@@ -154,9 +156,25 @@ meas tran ot11 avg @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr__pfet_
 meas tran ot12 avg @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
 meas tran ot13 avg @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
 meas tran ot14 avg @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id] from=1.5u to=4u
+meas tran junction0 avg @m.xdut.xcore.xanalog.xswitch0.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction1 avg @m.xdut.xcore.xanalog.xswitch1.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction2 avg @m.xdut.xcore.xanalog.xswitch2.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction3 avg @m.xdut.xcore.xanalog.xswitch3.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction4 avg @m.xdut.xcore.xanalog.xswitch4.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction5 avg @m.xdut.xcore.xanalog.xswitch5.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction6 avg @m.xdut.xcore.xanalog.xswitch6.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction7 avg @m.xdut.xcore.xanalog.xswitch7.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction8 avg @m.xdut.xcore.xanalog.xswitch8.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction9 avg @m.xdut.xcore.xanalog.xswitch9.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction10 avg @m.xdut.xcore.xanalog.xswitch10.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction11 avg @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction12 avg @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction13 avg @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
+meas tran junction14 avg @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
 compose ot values $&ot0 $&ot1 $&ot2 $&ot3 $&ot4 $&ot5 $&ot6 $&ot7 $&ot8 $&ot9 $&ot10 $&ot11 $&ot12 $&ot13 $&ot14
-let tsum_leak_na = -1e9 * (15 * mean(ot) - ot[$first_unit])
-echo "tsum_leak_na = $&tsum_leak_na"
+compose junction values $&junction0 $&junction1 $&junction2 $&junction3 $&junction4 $&junction5 $&junction6 $&junction7 $&junction8 $&junction9 $&junction10 $&junction11 $&junction12 $&junction13 $&junction14
+let tsum_leak_pa = 1e12 * (15 * mean(ot) - ot[$first_unit] - 15 * mean(junction) + junction[$first_unit])
+echo "tsum_leak_pa = $&tsum_leak_pa"
 .endc
 
 .end

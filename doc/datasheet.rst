@@ -58,7 +58,7 @@ Pins
    * - SDO
      - out
      - DVDD
-     - serial count: a start bit, then count[7:0] most significant bit first
+     - serial count: a start bit, then count[7:0] most significant bit first; drives 5 pF
 
 Normal operation
 ----------------
@@ -94,6 +94,39 @@ pedestal's, comparator's and charge injection's offsets. A conversion takes 90 c
 
 A count of 255 is clipped and must be rejected. Counts near 64 are typical; 32 to 96 cover units within
 0.5 LSB of the master.
+
+Serial output
+-------------
+
+SDO is driven from DVDD by a sky130_fd_sc_hd__buf_16. Each bit is launched on the falling edge of CLK and the
+tester samples it on the next rising edge, half a clock later. SDO moves only in the shift phase, after the
+count is latched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Rated load
+     - 5 pF, the input of a pad driver or of the microcontroller's test logic with its route
+   * - Edge, 10 to 90 %, ss_cold, 5 pF
+     - SS_RISE ns rising, SS_FALL ns falling
+   * - Bit within 10 % of its level after the falling edge of CLK, ss_cold
+     - SS_SETTLE ns
+   * - Margin before the sampling edge, ss_cold
+     - SS_MARGIN ns of the 25 ns half clock
+
+Leakage into the test sum
+-------------------------
+
+A unit steered to IOUTN holds its test switch off with a gate-source voltage of only VSB less the switch
+source, 30 to 60 mV, so the 14 unselected units' test switches leak into TSUM during a conversion. At ff_hot
+their channels carry FF_LEAK pA and their drain junctions FF_JUNCTION pA (tt: TT_LEAK pA), against an LSB of
+3.9 uA. The leakage adds to the selected unit's current during integration and to the 1-LSB unit's current
+during de-integration. The part common to the two conversions of a pair cancels in the difference of their
+counts. What remains is a scale error of the leakage over the LSB current on that difference, and the
+difference between the two selected units' own switch leakage, since each of them is off during the other's
+conversion. Both are below 1e-4 LSB.
 
 Results
 -------

@@ -154,7 +154,10 @@ reaches 255 stops there. An index of 0 selects no thermometer unit and leaves
 the master off, so nothing is integrated and the count reads near its offset.
 
 Sdo is launched on the falling edge, so the tester samples it on the rising
-edge. The start bit is valid at the rising edge that ends shift clock 0.
+edge. The start bit is valid at the rising edge that ends shift clock 0. Sdo
+leaves the block through a sky130_fd_sc_hd__buf_16, which both netlists add
+after the synthesised flop, because its 5 pF load is far above what a
+flop or a small buffer swings within half a clock at ss_cold.
 
 Leaving test mode
 -----------------
@@ -177,6 +180,9 @@ kit's cell SPICE. The synthesis keeps the sequencer's binary encoding
 (no FSM recoding) so that every state code is covered by its reset path,
 merges the falling-edge flops' clock inverters into one, and keeps the
 low-power (lpflow) and probe cells out. The netlist holds no wire loads.
+``scripts/verilog_to_spice.py`` then adds the output driver of sdo, and
+``scripts/logic_to_xspice.py`` gives the event-driven model the same kit cell
+on that pin (buf_2 on every other output).
 
 .. list-table::
    :header-rows: 1

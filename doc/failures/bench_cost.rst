@@ -22,3 +22,85 @@ ramp, settle and test_read run the logic as an event-driven gate model (cosim_ha
 code 60 ns with gear integration and 20 ns steps. Still to try: a shorter readout (the two conversions are sized
 for counts up to 121), the DC sweep once its convergence is understood, and the transistor logic only in the
 window where wave measures supply current.
+
+Test reading
+------------
+
+A profile of test_read before the change (``rusage all`` after each transient, ``signoff sim
+signoff/mitcas.toml test_read --corner tt --samples 2 -j 1``, mismatch sample 2, 2026-12-20) gave the figures
+in the first column below. About a third of the time points were set by the 1 ns step limit that ``tran 1n``
+implies, between the clock edges. Most of the rest sat in the 4 ns after each clock edge, where ngspice's
+truncation-error limit was seven times tighter than in the other benches: ngspice sets trtol to 1 once a deck
+holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices" in the log). The gates and bridges set few
+time points themselves, since ngspice takes their events between analog steps.
+
+Each change was tried on 2 us of the first conversion at tt, nominal, then on the staircase of both samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Accepted time points
+     - Result
+   * - none
+     - 4,700 in 2 us, 191 s
+     -
+   * - ``.options xtrtol=7`` (trtol back to 7)
+     - 3,166, 130 s
+     - kept
+   * - and tmax 5 ns
+     - 1,991, 97 s
+     - kept, then 25 ns, which cut the staircase by a further 3 %
+   * - and ``.options bypass=1``
+     - 1,991, 77 s
+     - dropped: it moved the unit steps of sample 2 by up to 0.3 LSB, so the bench chose unit 9 in place of 0
+   * - ``method=gear`` in place of trapezoidal
+     - 2,522, 100 s
+     - dropped
+   * - staircase of 2 clocks a code in place of 4
+     - 38 clocks in place of 70
+     - kept: each unit step within 0.001 LSB of the 4-clock staircase, both samples
+
+The levels settle well within 0.01 LSB in the window that the 2-clock hold leaves (40 to 98 ns after the code
+reaches the output). In the 4-clock record of sample 2 the main step settles by 24 ns, and the mean over that
+window differs from the mean over 140 to 198 ns by at most 0.0005 LSB on any unit step. What remains in the
+window is the clock feedthrough of about 0.1 LSB at each edge, which is the same in both windows.
+
+The readout now ends at the rise of IRST after the second conversion, one clock after the last bit of the
+second frame, through an ngspice ``stop`` with two conditions. The transient's stop time, computed in the
+deck from the DC levels, bounds it: the counts expected with the master taken as the mean unit, plus 32
+counts each for the master's mismatch and the mirror's 3-sigma ratio error of 22 counts. A count that runs
+past it cuts the second frame, and model/tester.py then fails the reading (tests/test_tester.py holds that
+case). The rise of IRST is watched only from a time inside the second integration, so the first conversion's
+reset can't end the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, mismatch sample 2
+     - Before
+     - After
+   * - staircase
+     - 3.5 us, 8,793 time points (126 a clock), 435 s
+     - 1.9 us, 2,081 (55 a clock), 129 s
+   * - readout
+     - 21.35 us, 49,523 time points (116 a clock), 229,322 iterations, 1,822 s
+     - 16.75 us, 15,768 (47 a clock), 83,981 iterations, 701 s
+   * - whole run, ngspice's elapsed time
+     - 37.6 min
+     - 13.8 min
+   * - units chosen
+     - 0 and 12
+     - 0 and 12
+   * - counts
+     - 71 and 79
+     - 71 and 79
+   * - DC difference
+     - 0.128717 LSB
+     - 0.128843 LSB
+   * - reading error
+     - 0.00372 LSB
+     - 0.00384 LSB
+
+The tolerance held to is equal counts and a reading within 0.002 LSB. Both runs shared the 8 cores with
+seven other simulations, so the times are an upper bound.
