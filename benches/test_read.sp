@@ -132,8 +132,9 @@ save @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xd
 save @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
 
 * end at the rise of IRST after the second conversion, one clock after its frame
+* hold the step to 5 ns: at 25 ns a count whose crossing sat 0.1 mV from its clock edge moved by one
 stop when time > $read_watch when v(xdut.irst) > 0.7
-tran 1n $read_stop 0 25n
+tran 1n $read_stop 0 5n
 rusage all
 wrdata readout.txt v(clk) v(sdo)
 wrdata integrator.txt v(xdut.xcore.vint) v(xdut.xcore.xanalog.vcm) v(xdut.cmp)
@@ -171,9 +172,23 @@ meas tran junction11 avg @m.xdut.xcore.xanalog.xswitch11.xswitcht.msky130_fd_pr_
 meas tran junction12 avg @m.xdut.xcore.xanalog.xswitch12.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
 meas tran junction13 avg @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
 meas tran junction14 avg @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[ibd] from=1.5u to=4u
-compose ot values $&ot0 $&ot1 $&ot2 $&ot3 $&ot4 $&ot5 $&ot6 $&ot7 $&ot8 $&ot9 $&ot10 $&ot11 $&ot12 $&ot13 $&ot14
-compose junction values $&junction0 $&junction1 $&junction2 $&junction3 $&junction4 $&junction5 $&junction6 $&junction7 $&junction8 $&junction9 $&junction10 $&junction11 $&junction12 $&junction13 $&junction14
-let tsum_leak_pa = 1e12 * (15 * mean(ot) - ot[$first_unit] - 15 * mean(junction) + junction[$first_unit])
+let drain = vector(15)
+let drain[0] = ot0 - junction0
+let drain[1] = ot1 - junction1
+let drain[2] = ot2 - junction2
+let drain[3] = ot3 - junction3
+let drain[4] = ot4 - junction4
+let drain[5] = ot5 - junction5
+let drain[6] = ot6 - junction6
+let drain[7] = ot7 - junction7
+let drain[8] = ot8 - junction8
+let drain[9] = ot9 - junction9
+let drain[10] = ot10 - junction10
+let drain[11] = ot11 - junction11
+let drain[12] = ot12 - junction12
+let drain[13] = ot13 - junction13
+let drain[14] = ot14 - junction14
+let tsum_leak_pa = 1e12 * (15 * mean(drain) - drain[$first_unit])
 echo "tsum_leak_pa = $&tsum_leak_pa"
 .endc
 

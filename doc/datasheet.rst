@@ -110,11 +110,11 @@ count is latched.
    * - Rated load
      - 5 pF, the input of a pad driver or of the microcontroller's test logic with its route
    * - Edge, 10 to 90 %, ss_cold, 5 pF
-     - SS_RISE ns rising, SS_FALL ns falling
+     - 9.2 ns rising, 2.5 ns falling
    * - Bit within 10 % of its level after the falling edge of CLK, ss_cold
-     - SS_SETTLE ns
+     - 10.6 ns
    * - Margin before the sampling edge, ss_cold
-     - SS_MARGIN ns of the 25 ns half clock
+     - 14.7 ns of the 25 ns half clock
 
 Leakage into the test sum
 -------------------------
