@@ -132,7 +132,7 @@ save @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xd
 save @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
 
 * end at the rise of IRST after the second conversion, one clock after its frame
-* hold the step to 5 ns: at 25 ns a count whose crossing sat 0.1 mV from its clock edge moved by one
+* hold the step to 5 ns: at 25 ns one count of the first mismatch sample at tt moved by one
 stop when time > $read_watch when v(xdut.irst) > 0.7
 tran 1n $read_stop 0 5n
 rusage all
