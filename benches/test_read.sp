@@ -34,10 +34,6 @@ rloadn ioutn 0 500
 cloadn ioutn 0 4p
 csdo sdo 0 5p
 
-* hold trtol at its default of 7: ngspice drops it to 1 once XSPICE gates are present,
-* which adds a third more time points at each clock edge
-.options xtrtol=7
-
 .control
 set wr_singlescale
 save v(ioutp)

@@ -110,23 +110,24 @@ count is latched.
    * - Rated load
      - 5 pF, the input of a pad driver or of the microcontroller's test logic with its route
    * - Edge, 10 to 90 %, ss_cold, 5 pF
-     - 9.2 ns rising, 2.5 ns falling
+     - 9.0 ns rising, 2.5 ns falling
    * - Bit within 10 % of its level after the falling edge of CLK, ss_cold
-     - 10.6 ns
+     - 10.4 ns
    * - Margin before the sampling edge, ss_cold
-     - 14.7 ns of the 25 ns half clock
+     - 14.8 ns of the 25 ns half clock
 
 Leakage into the test sum
 -------------------------
 
 A unit steered to IOUTN holds its test switch off with a gate-source voltage of only VSB less the switch
 source, 30 to 60 mV, so the 14 unselected units' test switches leak into TSUM during a conversion. At ff_hot
-their channels carry FF_LEAK pA and their drain junctions FF_JUNCTION pA (tt: TT_LEAK pA), against an LSB of
-3.9 uA. The leakage adds to the selected unit's current during integration and to the 1-LSB unit's current
-during de-integration. The part common to the two conversions of a pair cancels in the difference of their
-counts. What remains is a scale error of the leakage over the LSB current on that difference, and the
-difference between the two selected units' own switch leakage, since each of them is off during the other's
-conversion. Both are below 1e-4 LSB.
+they leak 3.35 nA, nearly all of it through their drain junctions (each channel carries about 0.2 pA),
+and at tt about 11 pA. The leakage adds to the selected unit's current during integration and to the
+1-LSB unit's current during de-integration. The part common to the two conversions of a pair cancels in the
+difference of their counts. What remains is a scale error of 0.086 % on that difference at ff_hot
+(under 1e-4 LSB on a difference of 0.1 LSB) and the difference between the two selected units' own switch
+leakage, since each of them is off during the other's conversion, which is under 1 pA. The figure is the
+bench's ``tsum_leak_pa``, averaged over the first integration.
 
 Results
 -------
@@ -170,6 +171,10 @@ Results
      - 100 mV
      -
      - 163 mV
+   * - Test reading, largest less smallest unit, against its DC difference, two mismatch samples
+     - 0.03 LSB
+     - 0.0064 LSB
+     - 0.020 LSB (ff_hot, mismatch sample 1)
 
 Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; ff_hot is fast, 3.6 V, 125 C,
 DVDD 1.95 V. The README's results table gives every row and its status.

@@ -47,10 +47,12 @@ Each change was tried on 2 us of the first conversion at tt, nominal, then on th
      -
    * - ``.options xtrtol=7`` (trtol back to 7)
      - 3,166, 130 s
-     - kept
+     - dropped after the corner runs: it held every count at tt and ss_cold, but at ff_hot, sample 1,
+       the first count read 59 where trtol 1 reads 63, a read error of 0.082 LSB against 0.020
    * - and tmax 5 ns
      - 1,991, 97 s
-     - kept, then 25 ns, which cut the staircase by a further 3 %
+     - kept for the readout; 25 ns cut the staircase by a further 3 %, but in the readout it moved the
+       second count of tt sample 1 from 64 to 65 (trtol 7)
    * - and ``.options bypass=1``
      - 1,991, 77 s
      - dropped: it moved the unit steps of sample 2 by up to 0.3 LSB, so the bench chose unit 9 in place of 0
@@ -82,13 +84,13 @@ reset can't end the run.
      - After
    * - staircase
      - 3.5 us, 8,793 time points (126 a clock), 435 s
-     - 1.9 us, 2,081 (55 a clock), 129 s
+     - 1.9 us, 2,081 (55 a clock), 108 s
    * - readout
      - 21.35 us, 49,523 time points (116 a clock), 229,322 iterations, 1,822 s
-     - 16.75 us, 15,768 (47 a clock), 83,981 iterations, 701 s
+     - 16.75 us, 16,222 (48 a clock), 83,369 iterations, 614 s
    * - whole run, ngspice's elapsed time
      - 37.6 min
-     - 13.8 min
+     - 12.0 min
    * - units chosen
      - 0 and 12
      - 0 and 12
@@ -101,6 +103,14 @@ reset can't end the run.
    * - reading error
      - 0.00372 LSB
      - 0.00384 LSB
+
+Sample 1 at tt reads counts 59 and 64 and an error of 0.00643 LSB after the change (11.3 min), the figures of
+the CI run of 2026-12-20 (0.0064 LSB). The after column is from the runs of ``signoff sim signoff/mitcas.toml
+test_read --corner tt,ss_cold,ff_hot --samples 2 -j 2`` on 2026-12-20, made with trtol 7. Those runs took 10.7
+to 14.3 min and met the row everywhere but at ff_hot, sample 1 (0.082 LSB). The same sample with trtol 1 and a
+1 ns step in the readout reads counts 63 and 69 (0.020 LSB, as in the CI run) in 23 min, so the deck went back
+to trtol 1. At trtol 1 the run costs about twice the time points of the table at each clock edge, and the
+bench stays over the plan's 12 minutes until the edges themselves get cheaper.
 
 The tolerance held to is equal counts and a reading within 0.002 LSB. Both runs shared the 8 cores with
 seven other simulations, so the times are an upper bound.

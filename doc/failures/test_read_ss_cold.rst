@@ -23,7 +23,11 @@ the wrong bits. At tt and ff_hot the edge is fast enough.
 Fix
 ---
 
-Not made yet, since it came after the CI run. Either give SDO an output driver sized for the tester's load at
-ss_cold (the next stage is the microcontroller's test logic or a pad driver, so the 5 pF of the testbench should
-also be checked against the real next stage), or launch SDO a clock earlier than the edge the tester samples.
-The row stands on the pending list until then.
+SDO now leaves the logic through a sky130_fd_sc_hd__buf_16 in both logic views, picked from the kit's
+ss_n40C_1v60 Liberty table (9.7 ns from 20 to 80 % into 5 pF, against 16 ns for a buf_8). The testbench keeps
+its 5 pF, which stands for the input of a pad driver or of the microcontroller's test logic with its route.
+In the test_read runs at ss_cold (``signoff sim signoff/mitcas.toml test_read --corner tt,ss_cold,ff_hot
+--samples 2 -j 2``, 2026-12-20, with trtol 7) SDO rises from 10 to 90 % in 9.0 ns and falls in 2.5 ns, every bit is within
+10 % of its level 10.4 ns after the falling clock edge, and the tester's sampling edge follows 14.8 ns later.
+Sample 1 reads counts 55 and 60 for units 5 and 13 (read error 0.0182 LSB) and sample 2 counts 68 and 78
+for units 1 and 13 (0.0092 LSB), both within the specification's 0.03 LSB.
