@@ -109,8 +109,10 @@ the CI run of 2026-12-20 (0.0064 LSB). The after column is from the runs of ``si
 test_read --corner tt,ss_cold,ff_hot --samples 2 -j 2`` on 2026-12-20, made with trtol 7. Those runs took 10.7
 to 14.3 min and met the row everywhere but at ff_hot, sample 1 (0.082 LSB). The same sample with trtol 1 and a
 1 ns step in the readout reads counts 63 and 69 (0.020 LSB, as in the CI run) in 23 min, so the deck went back
-to trtol 1. At trtol 1 the run costs about twice the time points of the table at each clock edge, and the
-bench stays over the plan's 12 minutes until the edges themselves get cheaper.
+to trtol 1. The deck as committed (trtol 1, 5 ns in the readout) read ff_hot sample 2 as counts 73 and 80,
+an error of 0.0030 LSB as in the CI run, in 25.6 min on a loaded machine; trtol 7 had read 69 and 76, the same
+difference with both counts four lower. At trtol 1 the bench stays over the plan's 12 minutes until the clock
+edges themselves get cheaper. The committed deck has not run at tt or ss_cold.
 
 The tolerance held to is equal counts and a reading within 0.002 LSB. Both runs shared the 8 cores with
 seven other simulations, so the times are an upper bound.

@@ -95,7 +95,7 @@ doc/failures/bench_cost.rst records as a fault still to mend.
 | settle | 1 | 3 | 3 |
 | wave | 6 | 22 to 25 | 3 |
 | ramp | 10 | 42 | 1 |
-| test_read | 12 | 11 to 14 (trtol 7), 23 (trtol 1, ff_hot) | 6 (three corners, two samples) |
+| test_read | 12 | 11 to 14 (trtol 7), 23 to 26 (trtol 1, ff_hot) | 6 (three corners, two samples) |
 | stability | 0.3 | 1 | 3 |
 | startup | 2 | 2 | 3 |
 | integ_range (the project's own) | | 0.3 | 3 |
