@@ -58,7 +58,7 @@ Pins
    * - SDO
      - out
      - DVDD
-     - serial count: a start bit, then count[7:0] most significant bit first
+     - serial count: a start bit, then count[7:0] most significant bit first; drives 5 pF
 
 Normal operation
 ----------------
@@ -146,6 +146,40 @@ pedestal's, comparator's and charge injection's offsets. A conversion takes 90 c
 A count of 255 is clipped and must be rejected. Counts near 64 are typical; 32 to 96 cover units within
 0.5 LSB of the master.
 
+Serial output
+-------------
+
+SDO is driven from DVDD by a sky130_fd_sc_hd__buf_16. Each bit is launched on the falling edge of CLK and the
+tester samples it on the next rising edge, half a clock later. SDO moves only in the shift phase, after the
+count is latched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Rated load
+     - 5 pF, the input of a pad driver or of the microcontroller's test logic with its route
+   * - Edge, 10 to 90 %, ss_cold, 5 pF
+     - 9.0 ns rising, 2.5 ns falling
+   * - Bit within 10 % of its level after the falling edge of CLK, ss_cold
+     - 10.4 ns
+   * - Margin before the sampling edge, ss_cold
+     - 14.8 ns of the 25 ns half clock
+
+Leakage into the test sum
+-------------------------
+
+A unit steered to IOUTN holds its test switch off with a gate-source voltage of only VSB less the switch
+source, 30 to 60 mV, so the 14 unselected units' test switches leak into TSUM during a conversion. At ff_hot
+they leak 3.35 nA, nearly all of it through their drain junctions (each channel carries about 0.2 pA),
+and at tt about 11 pA. The leakage adds to the selected unit's current during integration and to the
+1-LSB unit's current during de-integration. The part common to the two conversions of a pair cancels in the
+difference of their counts. What remains is a scale error of 0.086 % on that difference at ff_hot
+(under 1e-4 LSB on a difference of 0.1 LSB) and the difference between the two selected units' own switch
+leakage, since each of them is off during the other's conversion, which is under 1 pA. The figure is the
+bench's ``tsum_leak_pa``, averaged over the first integration.
+
 Results
 -------
 
@@ -188,6 +222,10 @@ Results
      - 100 mV
      -
      - 163 mV
+   * - Test reading, largest less smallest unit, against its DC difference, two mismatch samples
+     - 0.03 LSB
+     - 0.0064 LSB
+     - 0.020 LSB (ff_hot, mismatch sample 1)
 
 Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; ff_hot is fast, 3.6 V, 125 C,
 DVDD 1.95 V. The README's results table gives every row and its status.

@@ -30,7 +30,10 @@ The rows of dc_linearity, settle, wave and ramp come from `signoff sim` runs of 
 (doc/failures/bench_cost.rst): settling is now read between simulation points, and the sine record runs on the
 gate-model logic, which reads about 0.05 LSB lower (doc/failures/wave_logic_model.rst).
 doc/plots/ holds the INL and DNL of one mismatch sample and the sine record of the wave bench, drawn by
-scripts/plot_datasheet.py from the records of earlier `signoff sim` runs of the same circuits.
+scripts/plot_datasheet.py from the records of earlier `signoff sim` runs of the same circuits. The test_read row
+and its minutes come from `signoff sim signoff/mitcas.toml test_read --corner tt,ss_cold,ff_hot --samples 2 -j 2`
+on 2026-12-20, after SDO got its output driver and the bench its cheaper readout, with trtol 7; ff_hot sample 1
+is from a run with trtol 1, to which the deck then returned (doc/failures/bench_cost.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -45,7 +48,7 @@ scripts/plot_datasheet.py from the records of earlier `signoff sim` runs of the 
 | supply_current (mA) | at most 2.7 | 1.311 | | | met |
 | function_ramp (LSB) | at most 1 | 0.017 | | | met |
 | function_wave (LSB) | at most 1 | 0.105 | 0.092 | 0.078 | met |
-| test_read (LSB, two samples) | at most 0.03 | 0.0064, 0.0037 | 2.15, no value | 0.020, 0.0030 | open |
+| test_read (LSB, two samples) | at most 0.03 | 0.0064, 0.0038 | 0.018, 0.0092 | 0.020, 0.0028 | met |
 | acas_stability (deg) | at least 60 | 76.6 | 75.0 | 78.7 | met |
 | integrator_stability (deg) | at least 60 | 93.2 | 102.5 | 81.3 | met |
 | vsb_stability (deg) | at least 60 | 90.1 | 92.4 | 89.5 | met |
@@ -96,10 +99,10 @@ runs of 2026-12-20 after the cost work (doc/failures/bench_cost.rst); the rest a
 | settle | 2 | 1.4 to 1.8 | 2 to 3 | 3 |
 | wave | 6 | 4.9 and 5.1; 7.3 at tt with its supply deck | 22 to 25 | 3 |
 | ramp | 20 | 15.4 | 42 | 1 |
-| test_read | 12 | 42 to 46 | | 6 (three corners, two samples) |
 | stability | 1 | 1 | | 3 |
 | startup | 2 | 2 | | 3 |
 | integ_range (the project's own) | | 0.3 | | 3 |
+| test_read | 12 | 11 to 14 (trtol 7), 23 to 26 (trtol 1, ff_hot) | 6 (three corners, two samples) |
 
 The CI run before the cost work took about 83 minutes on 8 cores (about 510 CPU minutes). The four benches above
 now take about 72 CPU minutes in all where they took about 250, which puts the whole run near 330; test_read, at
