@@ -18,8 +18,9 @@ xvsb dvdd 0 ibv vsb vsb vsb_bias
 xmibt ibt ibt 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * unit 1 toggles every clock through its own driver; its VSB current is sensed
+* the word changes with the clock's falling edge, as the logic launches it
 vclock clocksource 0 pulse(0 {dvdd} 50n 1n 1n 24n 50n)
-vdata datasource 0 pulse(0 {dvdd} 87.5n 1n 1n 49n 100n)
+vdata datasource 0 pulse(0 {dvdd} 75n 1n 1n 49n 100n)
 xbufferclock clocksource 0 0 drive drive clk sky130_fd_sc_hd__buf_4
 xbufferdata datasource 0 0 drive drive data sky130_fd_sc_hd__buf_2
 vsense vsb vsbdriver 0
@@ -60,7 +61,7 @@ cloadn ioutn 0 4p
 .tran 10p 450n 0 1n
 
 .control
-save v(vsb) v(dvdd) v(clk) v(gp) v(gn) v(xsw0.s) i(vsense)
+save v(vsb) v(dvdd) v(clk) v(gp) v(gn) v(xsw0.s) i(vsense) v(xdriver.clkb) v(xdriver.dheld)
 run
 rusage all
 
@@ -90,6 +91,12 @@ print gp_fall_ns gn_rise_ns gn_fall_ns gp_rise_ns
 meas tran gn_start when v(gn)=$&low rise=1 td=195n
 let gn_transition_ns = (gn_off - gn_start) * 1e9
 print gn_transition_ns
+
+* hold: the word launched with the falling edge at 225 ns reaches the latch after its clock inverse has closed it
+meas tran latch_closed when v(xdriver.clkb)=$&half rise=1 td=220n
+meas tran word_arrives when v(xdriver.dheld)=$&half fall=1 td=220n
+let hold_margin_ps = (word_arrives - latch_closed) * 1e12
+print hold_margin_ps
 
 * crossing of the two gates, as a share of VSB: below one half, both switches are never off together
 meas tran cross_first when v(gp)=v(gn) td=199n cross=1

@@ -91,6 +91,14 @@ case below held. The table gives the failing case, its severity, the fix, and th
        2 % high and C_int 10 % low needs 1.57 V at DVDD 1.6 V.
      - C_int sized for the top count with the mirror's 3-sigma ratio error, at minimum capacitance and DVDD.
      - integ_range at every corner
+   * - C3
+     - medium
+     - Each unit's latch closes on the falling edge that also launches the next word. With a word launched at
+       that edge through one kit buffer the margin was -91 ps at tt and -7 ps at ff_hot, and the CI run with the
+       drawn array read one sine sample at ss_cold half a clock early (25.9 LSB).
+     - Two long-channel inverters ahead of each latch hold the word back: 658 ps of margin at tt, 1,224 ps at
+       ss_cold, 701 ps at ff_hot. The flow's output constraint for the kit-cell logic comes with the flow.
+     - driver at every corner (the project's retiming_hold row, at least 300 ps); wave at every corner
    * - C5
      - medium
      - With DVDD and IREF up first, a 2 us AVDD ramp at ff, 125 C drove IOUTP to 2.05 V and the switch sources
