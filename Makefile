@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test clean stimulus layout crossed
+.PHONY: all build run test clean stimulus layout crossed read-all
 
 all: build run
 
@@ -46,6 +46,18 @@ CROSSED_CORNERS := ss_cold_3v6,ff_hot_2v4,ss_cold_low_rc,ff_hot_high_rc
 CROSSED_BENCHES := headroom fs_supply stability startup integ_range settle driver power_up
 crossed: build
 	$(SIGNOFF) sim signoff/crossed/mitcas.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --out build/crossed
+
+# every thermometer unit of mismatch sample 1 at tt read in test mode, READ_ALL_JOBS ngspice runs at once; not in CI
+# signoff sim takes two samples or more, so sample 2 is started too and refused by the command
+READ_ALL_OUT ?= build/read_all
+READ_ALL_JOBS ?= 8
+read-all: build
+	rm -rf $(READ_ALL_OUT)
+	-MITCAS_READ_SAMPLES=1 MITCAS_READ_JOBS=$(READ_ALL_JOBS) $(SIGNOFF) sim signoff/read_all/mitcas.toml read_all \
+		--corner tt --samples 2 --out $(READ_ALL_OUT) -j 1
+	cat $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
+	grep -q "^units_read = 15$$" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
+	! grep -q "^error" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
 
 clean:
 	rm -rf build

@@ -62,27 +62,67 @@ def logged_units(log):
     return int(found["unit_large"]), int(found["unit_small"])
 
 
-def reading(folder, dvdd):
-    """Figures of the test reading from a run folder: the DC staircase, the serial output and the log."""
+def run_record(folder, dvdd):
+    """DC unit currents, the LSB, the two converted units and the counts read from SDO, from a test_read run folder."""
     folder = Path(folder)
     staircase = read_table(folder / "levels.txt", 2)
     levels = window_means(staircase[:, 0], staircase[:, 1], stimulus.read_windows())
     currents = unit_currents(levels)
     lsb = (levels[-1] - levels[0]) / (16 * len(currents))
-    large, small = logged_units((folder / "run.log").read_text())
+    units = logged_units((folder / "run.log").read_text())
+    readout = read_table(folder / "readout.txt", 3)
+    counts = frames(sample_at_edges(readout[:, 0], readout[:, 1], readout[:, 2], dvdd / 2))
+    return {"currents": currents, "lsb": lsb, "units": units, "counts": counts}
+
+
+def reading(folder, dvdd):
+    """Figures of the test reading from a run folder: the DC staircase, the serial output and the log."""
+    record = run_record(folder, dvdd)
+    currents, lsb, counts = record["currents"], record["lsb"], record["counts"]
+    large, small = record["units"]
     # the testbench ranks the units by ngspice's own averages, so allow for the two methods' rounding
     tolerance = 0.002 * lsb
     if currents[large] < np.max(currents) - tolerance or currents[small] > np.min(currents) + tolerance:
         most, least = extreme_units(currents)
         raise BadInput(f"the testbench converted units {large} and {small}, not the largest ({most}) and smallest ({least})")
-    readout = read_table(folder / "readout.txt", 3)
-    counts = frames(sample_at_edges(readout[:, 0], readout[:, 1], readout[:, 2], dvdd / 2))
     if len(counts) < 2:
         raise BadInput(f"the serial output holds {len(counts)} complete counts, not 2")
     difference = (currents[large] - currents[small]) / lsb
     read = count_difference_lsb(counts[0], counts[1])
     return {"count_large": counts[0], "count_small": counts[1], "dc_difference_lsb": difference,
             "reading_lsb": read, "read_err_lsb": abs(read - difference)}
+
+
+def unit_readings(counts, clocks=64):
+    """Each unit's error in LSB from the mean count, as the datasheet's tester procedure takes it (step 4).
+
+    counts holds one count or None (not read) for each unit; the mean is over the counts read.
+    """
+    counts = list(counts)
+    read = [count for count in counts if count is not None]
+    if not read:
+        raise BadInput("no unit was read")
+    for count in read:
+        if not (isinstance(count, (int, np.integer)) and 0 < count < 255):
+            raise BadInput(f"a count is a whole number from 1 to 254 (0 and 255 are clipped), not {count!r}")
+    mean = float(np.mean(read))
+    return [None if count is None else (count - mean) / -clocks for count in counts]
+
+
+def unit_table(currents, lsb, counts, clocks=64):
+    """Rows of (unit from 1, DC error, count, reading, reading error) in LSB against the means of the units.
+
+    A unit not read keeps its DC error and gets None for the rest.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if len(counts) != len(currents):
+        raise BadInput(f"{len(counts)} counts for {len(currents)} units")
+    errors = (currents - np.mean(currents)) / lsb
+    readings = unit_readings(counts, clocks)
+    rows = []
+    for unit, (error, count, read) in enumerate(zip(errors, counts, readings), 1):
+        rows.append((unit, float(error), count, read, None if read is None else read - float(error)))
+    return rows
 
 
 def main(argv):
