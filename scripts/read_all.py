@@ -99,7 +99,7 @@ def table(rows, problems):
     lines = ["unit  dc_error_lsb  count  reading_lsb  read_error_lsb"]
     for unit, error, count, read, miss in rows:
         if count is None:
-            lines.append(f"{unit:4d}  {error:12.4f}  {'failed':>5}  {'':11}  {'':14}  {problems[unit]}")
+            lines.append(f"{unit:4d}  {error:12.4f}  {'failed':>5}  {'':11}  {'':14}  {problems.get(unit, 'not converted')}")
         else:
             lines.append(f"{unit:4d}  {error:12.4f}  {count:5d}  {read:11.4f}  {miss:14.4f}")
     return "\n".join(lines)
