@@ -85,7 +85,7 @@ Each unit's driver retimes its bit in a latch on DVDD and drives the switch gate
 is VSB, so the gates swing between ground and VSB. These inverters are the level shift. VSB lies below DVDD at
 every corner, so an input at DVDD holds the inverter's p device off with DVDD - VSB of reverse gate drive, and an
 input at ground turns it on with VSB of drive. The n device pulls down harder than the p device pulls up, so the
-two gates of a unit cross near ground and both switches conduct for an instant rather than both being off.
+two gates of a unit cross in the lower half of VSB, at half of it at ss_cold, the slowest case.
 
 .. list-table::
    :header-rows: 1
@@ -103,21 +103,24 @@ two gates of a unit cross near ground and both switches conduct for an instant r
      - 328 mV
      - 904 mV
    * - Clock edge to the slowest gate at 90 % of VSB
-     - 0.65 ns
-     - 0.91 ns
-     - 0.61 ns
+     - 0.75 ns
+     - 1.21 ns
+     - 0.76 ns
    * - Gate crossing, share of VSB (worst edge)
-     - 0.08
-     - 0.38
+     - 0.02
+     - 0.50
      - 0.07
    * - Charge from VSB, one switch-on and one switch-off
-     - 140 fC
-     - 145 fC
-     - 113 fC
+     - 137 fC
+     - 136 fC
+     - 107 fC
+   * - Hold margin of the latch, word launched on the falling edge
+     - 658 ps
+     - 1,224 ps
+     - 701 ps
 
-The charge drawn from VSB for a pair of edges, gate charge and crowbar current together, is at most 145 fC, so a
-unit toggling every clock at 20 MHz draws at most 1.5 uA from VSB. Figures from ``signoff sim signoff/mitcas.toml driver --corner CORNER``
-on 2026-12-20.
+The charge drawn from VSB for a pair of edges, gate charge and crowbar current together, is at most 137 fC, so a
+unit toggling every clock at 20 MHz draws at most 1.4 uA from VSB. Figures from the CI run of 2026-12-20 (the driver bench).
 
 Test mode and the tester's procedure
 ------------------------------------
@@ -192,49 +195,57 @@ Results
      - Worst corner
    * - INL, DC, 256 codes
      - 0.75 LSB
-     - 0.023 LSB
-     - 0.137 LSB (mismatch sample at tt)
+     - 0.026 LSB
+     - 0.164 LSB (tt sample 8 (inl_mismatch))
    * - DNL, DC
      - 0.5 LSB
-     - 0.028 LSB
-     - 0.135 LSB (mismatch sample at tt)
+     - 0.031 LSB
+     - 0.174 LSB (tt sample 4 (dnl_mismatch))
    * - Full-scale shift, AVDD 2.4 to 3.6 V
      - 0.25 LSB
-     - 0.105 LSB
+     - 0.106 LSB
      - 0.139 LSB (ss_cold)
    * - Full scale over reference, against 255/8
      - 2 %
-     - 0.022 %
-     - 0.044 % (ff_hot)
+     - 0.023 %
+     - 0.045 % (ff_hot)
+   * - Stack headroom, AVDD 2.4 V (ss_cold; ff_hot the project's own row)
+     - 100 mV
+     - -
+     - 105.7 mV (ff_hot, the project's headroom_fast row)
    * - Settling of a full-scale step to 0.5 LSB
      - 40 ns
-     - 14.09 ns
-     - 14.50 ns (ss_cold)
+     - 14.17 ns
+     - 14.49 ns (ss_cold)
    * - Supply current, 20 MS/s sine, AVDD plus DVDD
      - 2.7 mA
-     - 1.311 mA
-     -
+     - 1.313 mA
+     - 1.313 mA (tt)
+   * - Test reading against the DC difference, two samples
+     - 0.03 LSB
+     - -
+     - 0.0196 LSB (tt sample 1)
    * - Start-up after a 10 us supply ramp
      - 20 us
-     - 9.44 us
-     - 10.16 us (ss_cold)
-   * - Stack headroom, AVDD 2.4 V, ss, -40 C
-     - 100 mV
-     -
-     - 163 mV
-   * - Test reading, largest less smallest unit, against its DC difference, two mismatch samples
-     - 0.03 LSB
-     - 0.0064 LSB
-     - 0.020 LSB (ff_hot, mismatch sample 1)
+     - 10.01 us
+     - 10.03 us (ss_cold)
+   * - Power-up, 1 us AVDD ramp: switch sources
+     - 1.8 V
+     - -
+     - 1.29 V (ss_cold)
+   * - Retiming hold margin
+     - 300 ps
+     - 658 ps
+     - 658 ps (tt)
 
 Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; ff_hot is fast, 3.6 V, 125 C,
 DVDD 1.95 V. The README's results table gives every row and its status.
 
-Figures are from the schematic with estimated wire loads, since the array is not drawn yet, from
-``signoff sim signoff/mitcas.toml BENCH --corner CORNER`` runs on 2026-12-19; INL, DNL, settling and supply
-current from runs on 2026-12-20. Settling is read where the output last crosses the band's edge, between
-simulation points. Supply current is the mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell
-transistors.
+Figures are from the `signoff run signoff/mitcas.toml` that CI made on a clean clone on 2026-12-20, with the
+drawn unit array extracted (capacitance only) and the other blocks as schematics with estimated wire loads.
+Settling is read where the output last crosses the band's edge, between simulation points. Supply current is the
+mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell transistors. The worst
+corner column names the corner or the mismatch sample.
 
 .. image:: plots/linearity_tt_sample_1.png
    :alt: INL and DNL of both outputs, tt, mismatch sample 1

@@ -111,7 +111,7 @@ case below held. The table gives the failing case, its severity, the fix, and th
      - low
      - The driver has no level shifter between its DVDD logic and the switch gates on VSB.
      - None needed: the VSB inverters are the level shift, since VSB lies below DVDD at every corner. Their
-       p devices are held off by 328 mV or more of reverse gate drive, and the gates cross at under 0.4 of VSB.
+       p devices are held off by 328 mV or more of reverse gate drive, and the gates cross at half of VSB or below.
      - driver at every corner (figures in the datasheet, section Switch drive)
    * - D2
      - low

@@ -23,37 +23,38 @@ sky130_fd_sc_hd, and doc/datasheet.rst describes the block as its users see it.
 
 ## Results
 
-Every figure is from the schematic, with estimated wire loads (the array is not drawn yet), and comes from the
-`signoff run signoff/mitcas.toml` that `.ci/run` made on a clean clone of this tree on 2026-12-20 (SIGNOFF OPEN,
-15 of 26 spec items passed, the planted fault caught); its own pending rows stand on signoff/pending and are marked open.
-The rows of dc_linearity, settle, wave and ramp come from `signoff sim` runs of the cheaper benches later that day
-(doc/failures/bench_cost.rst): settling is now read between simulation points, and the sine record runs on the
-gate-model logic, which reads about 0.05 LSB lower (doc/failures/wave_logic_model.rst).
-doc/plots/ holds the INL and DNL of one mismatch sample and the sine record of the wave bench, drawn by
-scripts/plot_datasheet.py from the records of earlier `signoff sim` runs of the same circuits. The test_read row
-and its minutes come from `signoff sim signoff/mitcas.toml test_read --corner tt,ss_cold,ff_hot --samples 2 -j 2`
-on 2026-12-20, after SDO got its output driver and the bench its cheaper readout, with trtol 7; ff_hot sample 1
-is from a run with trtol 1, to which the deck then returned (doc/failures/bench_cost.rst).
+Figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree on 2026-12-20 (signoff/mitcas.toml:
+SIGNOFF OPEN, 21 of 31 spec items passed, the planted fault caught; signoff/unit_array.toml: see below). Every
+bench there simulates the drawn unit array as Magic extracts it (capacitance only) and every other block as its
+schematic with estimated wire loads, so each transistor figure below is "extracted array, schematic elsewhere".
+unit_match is the unit array's own row, from its extracted netlist alone. Rows marked "the project's own" are not
+in the locked limits. doc/plots/ holds the INL and DNL of one mismatch sample, the sine record and the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| inl (LSB) | at most 0.75 | 0.023 | 0.022 | 0.023 | met |
-| inl_mismatch (LSB, ten samples) | at most 0.75 | 0.085 to 0.137 | | | met |
-| dnl (LSB) | at most 0.5 | 0.028 | 0.025 | 0.032 | met |
-| dnl_mismatch (LSB, ten samples) | at most 0.5 | 0.064 to 0.135 | | | met |
-| fs_vs_avdd (LSB) | at most 0.25 | 0.105 | 0.139 | 0.095 | met |
-| fs_ratio (%, the project's own row) | -2 to 2 | 0.022 | -0.028 | 0.044 | met |
-| headroom (mV) | at least 100 | | 163.0 | | met |
-| settling (ns) | at most 40 | 14.09 | 14.50 | 14.03 | met |
-| supply_current (mA) | at most 2.7 | 1.311 | | | met |
-| function_ramp (LSB) | at most 1 | 0.017 | | | met |
-| function_wave (LSB) | at most 1 | 0.105 | 0.092 | 0.078 | met |
-| test_read (LSB, two samples) | at most 0.03 | 0.0064, 0.0038 | 0.018, 0.0092 | 0.020, 0.0028 | met |
-| acas_stability (deg) | at least 60 | 76.6 | 75.0 | 78.7 | met |
+| inl (LSB) | at most 0.75 | 0.026 | 0.025 | 0.020 | met |
+| inl_mismatch (LSB, ten samples) | at most 0.75 | 0.071 to 0.164 |  |  | met |
+| dnl (LSB) | at most 0.5 | 0.031 | 0.027 | 0.031 | met |
+| dnl_mismatch (LSB, ten samples) | at most 0.5 | 0.068 to 0.174 |  |  | met |
+| fs_vs_avdd (LSB) | at most 0.25 | 0.106 | 0.139 | 0.096 | met |
+| fs_ratio (%, the project's own row) | -2 to 2 | 0.023 | -0.027 | 0.045 | met |
+| headroom (mV) | at least 100 |  | 151.0 |  | met |
+| headroom_fast (mV, the project's own row) | at least 100 |  |  | 105.7 | met |
+| settling (ns) | at most 40 | 14.17 | 14.49 | 14.08 | met |
+| supply_current (mA) | at most 2.7 | 1.313 |  |  | met |
+| function_ramp (LSB) | at most 1 | 0.013 |  |  | met |
+| function_wave (LSB) | at most 1 | 0.098 | 0.094 | 0.089 | met |
+| test_read (LSB, two samples) | at most 0.03 | 0.0196, 0.0030 | 0.0023, 0.0080 | 0.0071, 0.0152 | met |
+| acas_stability (deg) | at least 60 | 75.9 | 74.3 | 77.9 | met |
 | integrator_stability (deg) | at least 60 | 93.2 | 102.5 | 81.3 | met |
 | vsb_stability (deg) | at least 60 | 90.1 | 92.4 | 89.5 | met |
-| startup (us) | at most 20 | 9.44 | 10.16 | 10.00 | met |
-| integrator_range (mV, the project's own row) | at most 5 | 4.39 | 2.98 | 5.73 | open |
+| startup (us) | at most 20 | 10.01 | 10.03 | 10.02 | met |
+| integrator_range (mV, the project's own row) | at most 5 | 4.39 | 2.98 | 5.73 | open (pending) |
+| power_up_switch (V, the project's own row) | at most 1.8 |  | 1.29 | 0.98 | met |
+| power_up_output (V, the project's own row) | at most 1.8 |  | 0.72 | 0.58 | met |
+| power_up_current (mA, the project's own row) | at most 2.7 |  | 1.63 | 1.36 | met |
+| retiming_hold (ps, the project's own row) | at least 300 | 658 | 1224 | 701 | met |
+| unit_match (LSB, ten samples; signoff/unit_array.toml, the project's own row) | at most 0.113 | 0.043 to 0.081 | | | met |
 | sndr, sfdr, model_agreement | | | | | open: the model is not built yet |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | | | | | open: not built yet |
 
@@ -63,8 +64,15 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything (the logic netlists and the benches' stimulus) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), then writes its plot to build/wave_tt.png and prints where it is; about 4.5 minutes on one core |
+| `make` | builds everything (the logic netlists, the benches' stimulus and the unit array's GDS) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), then writes its plot to build/wave_tt.png; 7.1 CPU minutes on one core, 8.1 minutes of wall time on a busy machine, on 2026-12-20 |
 | `make test` | runs the measurement code's tests (pytest), then `signoff run` whole on each configuration in signoff/ |
+
+Two more targets make records too long for CI, whose results are kept in doc/:
+
+| Command | What it does |
+|---|---|
+| `make crossed` | runs each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (signoff/crossed/mitcas.toml, doc/crossed_corners.rst) |
+| `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); about 30 minutes on eight cores |
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Yosys
 (with read_slang), Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
@@ -81,29 +89,31 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 | benches/ | one ngspice deck a bench; wave runs two (wave.sp and wave_supply.sp) through scripts/wave_bench.py |
 | model/ | the measurement code (INL and DNL, dynamic records, the tester's count) and the stimulus timing |
 | scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave bench's command and the plot scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn unit array alone), the locked limits and the pending list; signoff/crossed/ and signoff/read_all/ hold the configurations of the two records outside CI |
 | tests/ | pytest tests, cases the project writes (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | datasheet, design review, logic reference and one note for each design failure (doc/failures/) |
 
 ## Simulation cost
 
-CPU minutes of one run (ngspice's own elapsed seconds from its rusage profile, three runs sharing a busy 8-core
-machine), against the architecture plan's budget. dc_linearity, settle, wave and ramp are from the `signoff sim`
-runs of 2026-12-20 after the cost work (doc/failures/bench_cost.rst); the rest are from the CI run before it.
+CPU minutes of one run in the CI run above (ngspice's own elapsed seconds from the `rusage all` profile in each
+deck, eight runs sharing the machine's 8 cores), against the architecture plan's budget, and the CI run before the
+cost work. The benches without a profile (fs_supply, headroom, stability, startup, integ_range) took under a
+minute each. doc/failures/bench_cost.rst records each mend with its figures before and after.
 
 | Bench | Budget (CPU min) | One run (min) | Before the cost work | Runs in `make test` |
 |---|---|---|---|---|
-| dc_linearity | 3.5 | 2.2 to 3.4 | 8 to 12 | 13 (three corners, ten mismatch samples) |
-| fs_supply | 0.5 | 0.5 | | 3 |
-| headroom | 0.3 | 0.3 | | 1, and 1 more with the planted fault |
-| settle | 2 | 1.4 to 1.8 | 2 to 3 | 3 |
-| wave | 6 | 4.9 and 5.1; 7.3 at tt with its supply deck | 22 to 25 | 3 |
-| ramp | 20 | 15.4 | 42 | 1 |
-| stability | 1 | 1 | | 3 |
-| startup | 2 | 2 | | 3 |
-| integ_range (the project's own) | | 0.3 | | 3 |
-| test_read | 12 | 11 to 14 (trtol 7), 23 to 26 (trtol 1, ff_hot) | 6 (three corners, two samples) |
+| dc_linearity | 3.5 | 5.0 to 5.4 | 8 to 12 | 13 (three corners, ten mismatch samples) |
+| settle | 2 | 2.3 to 2.7 | 2 to 3 | 3 |
+| wave | 6 | 6.6; 10.4 at tt with its supply deck | 22 to 25 | 3 |
+| ramp | 20 | 21.0 | 42 | 1 |
+| test_read | 12 (at most 15) | 32 to 36 | 42 to 46 | 6 (three corners, two samples) |
+| power_up (the project's own) | 1 | 0.5 to 0.7 | | 2 |
+| driver (the project's own) | | 0.2 | | 3 |
+| fs_supply, headroom, stability, startup, integ_range | 0.3 to 2 | under 1 | | 3 each, headroom 1 and 1 more with the planted fault |
 
-The CI run before the cost work took about 83 minutes on 8 cores (about 510 CPU minutes). The four benches above
-now take about 72 CPU minutes in all where they took about 250, which puts the whole run near 330; test_read, at
-about 264, is most of what stands above the plan's 240.
+`signoff run signoff/mitcas.toml` took 49 minutes on 8 cores, about 335 CPU minutes, where the run before the
+cost work took 83 minutes and about 510; signoff/unit_array.toml adds about 2 minutes. That is over the plan's
+240 CPU minutes and over the 300 that bound it, so on a 2-core machine the run would not finish within CI's 120
+minutes. test_read is 206 of the 335: it holds ngspice's truncation tolerance at 1, since the default of 7 moved
+a count at ff_hot by four, and its readout needs about 16 us of the whole circuit (pending row test_read_cost).
+Every bench ran about twice as long under CI's full load as alone (dc_linearity 2.2 to 3.4 minutes alone).
