@@ -65,8 +65,8 @@ Results
 -------
 
 Not recorded yet. The run of 2026-12-20 (``make read-all READ_ALL_OUT=/tmp/readall/run1``, started 08:13 UTC)
-ended after 7 minutes, when all eight ngspice processes received SIGTERM from outside the run (exit -15 each,
-08:21:01 UTC), after their staircases and before any count. No unit was converted, so there is no reading, no
+was stopped after 7 minutes, after its staircases and before any count, to free the machine's cores for a CI
+run. No unit was converted, so there is no reading, no
 reading error and no worst error yet, against the test reading's 0.03 LSB or otherwise.
 
 What did run:

@@ -24,7 +24,7 @@ sky130_fd_sc_hd, and doc/datasheet.rst describes the block as its users see it.
 ## Results
 
 Figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree on 2026-12-20 (signoff/mitcas.toml:
-SIGNOFF OPEN, 21 of 31 spec items passed, the planted fault caught; signoff/unit_array.toml: see below). Every
+SIGNOFF OPEN, 21 of 31 spec items passed, the planted fault caught; signoff/unit_array.toml: SIGNOFF PASS, zero DRC errors, an LVS match and the layout fault caught; .ci/run took 51 minutes in all). Every
 bench there simulates the drawn unit array as Magic extracts it (capacitance only) and every other block as its
 schematic with estimated wire loads, so each transistor figure below is "extracted array, schematic elsewhere".
 unit_match is the unit array's own row, from its extracted netlist alone. Rows marked "the project's own" are not
