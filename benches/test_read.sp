@@ -27,6 +27,10 @@ xbuffertest testsource 0 0 drive drive test sky130_fd_sc_hd__buf_2
 
 xdut avdd dvdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 clk test ioutp ioutn sdo mitcas_event
 
+* every unit latch starts at bit 0, as code 0 holds it: CLK is low at the operating point, so the
+* latches hold, and gmin stepping left half of them at 1 at ss_cold, which the staircase then read as drift
+.ic v(xdut.xcore.xanalog.xdriver0.store)=0 v(xdut.xcore.xanalog.xdriver1.store)=0 v(xdut.xcore.xanalog.xdriver2.store)=0 v(xdut.xcore.xanalog.xdriver3.store)=0 v(xdut.xcore.xanalog.xdriver4.store)=0 v(xdut.xcore.xanalog.xdriver5.store)=0 v(xdut.xcore.xanalog.xdriver6.store)=0 v(xdut.xcore.xanalog.xdriver7.store)=0 v(xdut.xcore.xanalog.xdriver8.store)=0 v(xdut.xcore.xanalog.xdriver9.store)=0 v(xdut.xcore.xanalog.xdriver10.store)=0 v(xdut.xcore.xanalog.xdriver11.store)=0 v(xdut.xcore.xanalog.xdriver12.store)=0 v(xdut.xcore.xanalog.xdriver13.store)=0 v(xdut.xcore.xanalog.xdriver14.store)=0 v(xdut.xcore.xanalog.xdriver15.store)=0 v(xdut.xcore.xanalog.xdriver16.store)=0 v(xdut.xcore.xanalog.xdriver17.store)=0 v(xdut.xcore.xanalog.xdriver18.store)=0 v(xdut.xcore.xanalog.xdriver19.store)=0
+
 * outputs, 500 ohm || 4 pF each; the serial output into the tester's input
 rloadp ioutp 0 500
 cloadp ioutp 0 4p
@@ -37,6 +41,9 @@ csdo sdo 0 5p
 .control
 set wr_singlescale
 save v(ioutp)
+
+* restore trtol 7, which ngspice lowers to 1 for the event-driven logic
+set xtrtol=7
 
 * unit currents at codes 0, 16, ..., 240, each held 2 clocks
 tran 1n 1900n 0 25n

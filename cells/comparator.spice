@@ -1,12 +1,31 @@
 .subckt comparator DVDD VSS CLK VINP VINN CMP
 
+* preamplifier bias, about (DVDD - 0.8 V) / 400 kohm: 2 uA at ss_cold, 3.6 uA at ff_hot
+xpbias pbias pbias DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbias pbias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=440
+
+* preamplifier: it takes the latch's kickback, which would otherwise reach VINT and VCM through
+* impedances that differ, so the decision would follow the kick and not the input
+* twice the bias current; long for matching with the diode
+xppt ptail pbias DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair, lvt for the 0.4 V common mode; weak inversion, gm about 70 uS a side
+xppinp an VINP ptail DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppinn ap VINN ptail DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loads, half the bias resistor: outputs sit at half of DVDD less the diode's Vsg (0.37 to 0.72 V),
+* inside the latch pair's input range, and the gain is about 14
+xrlp an VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xrln ap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
+
 * clocked tail, evaluates while CLK is low
 * long tail slows the first phase, so the input pair integrates before the latch regenerates
 xpt tail CLK DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, lvt for the 0.4 V common mode
-xpinp p1 VINP tail DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpinn p2 VINN tail DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair on the preamplifier's outputs; ap rises with VINP
+* half the width of a pair driven straight from VINT, since the gain ahead divides its offset
+xpinp p1 ap tail DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpinn p2 an tail DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pair, the side of the lower input rises first
 xpx1 x1 x2 p1 DVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

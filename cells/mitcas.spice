@@ -66,6 +66,29 @@ cwmaster master VSS 60f
 cwfcas fcas VSS 60f
 cwtsum tsum VSS 80f
 
+* unit routes, 200 um of met2 each from the channel's left end to the switch row;
+* the drawn array's extraction ends at its ports
+cwc0 c0 VSS 20f
+cwc1 c1 VSS 20f
+cwc2 c2 VSS 20f
+cwc3 c3 VSS 20f
+cwc4 c4 VSS 20f
+cwc5 c5 VSS 20f
+cwc6 c6 VSS 20f
+cwc7 c7 VSS 20f
+cwc8 c8 VSS 20f
+cwc9 c9 VSS 20f
+cwc10 c10 VSS 20f
+cwc11 c11 VSS 20f
+cwc12 c12 VSS 20f
+cwc13 c13 VSS 20f
+cwc14 c14 VSS 20f
+cwc15 c15 VSS 20f
+cwc16 c16 VSS 20f
+cwc17 c17 VSS 20f
+cwc18 c18 VSS 20f
+cwc19 c19 VSS 20f
+
 * clock, 800 um of met1 to 20 latches and the comparator
 cwclk CLK VSS 120f
 

@@ -89,10 +89,10 @@ with the drawn unit array extracted; every locked row's limit applied at each cr
      - 10.02
    * - Integrator summing-node error, mV
      - 5 (the project's own)
-     - 3.85
-     - 4.98
-     - 3.08
-     - 5.67
+     - 1.77
+     - 3.24
+     - 1.97
+     - 2.59
    * - Settling, ns
      - 40
      - 14.17
@@ -129,5 +129,10 @@ drove a switch source to 1.68 V and the AVDD current to 2.74 mA, and a 10 us AVD
 IOUTP: the reference input floated while AVDD was low (doc/failures/power_up_surge.rst). bias_gen now carries the
 reference meanwhile, and the power_up rows hold the case at ss_cold and ff_hot.
 
-Still missed: the integrator's summing-node error at ff_hot_high_rc (5.67 mV against the project's own 5 mV),
-which also misses at ff_hot and stands on the pending list. Nothing else missed a locked row's limit.
+The integrator's summing-node error missed at ff_hot_high_rc (5.67 mV) as it did at ff_hot. The comparator's
+kickback was its cause, and a preamplifier ahead of the comparator's latch mended it
+(doc/failures/comparator_kickback.rst). The row above is from ``signoff sim signoff/crossed/mitcas.toml
+integ_range --corner ss_cold_3v6,ff_hot_2v4,ss_cold_low_rc,ff_hot_high_rc`` on 2026-12-20, after that change;
+the other rows were not rerun, since their figures come from the AVDD side and the outputs, where the
+comparator, on DVDD and in the test path, takes no part. At ss_cold_low_rc the top count took VINT to 1.258 V, 8 mV above the plan's
+DVDD - 0.35 V, with the summing node still within 1.97 mV. Nothing else missed a locked row's limit.

@@ -337,3 +337,56 @@ edges themselves get cheaper. The committed deck has not run at tt or ss_cold.
 
 The tolerance held to is equal counts and a reading within 0.002 LSB. Both runs shared the 8 cores with
 seven other simulations, so the times are an upper bound.
+
+Test reading at trtol 7
+-----------------------
+
+The counts' dependence on the step control had a cause in the circuit: the comparator decided on its own
+kickback, which the simulator follows more or less closely at each setting (comparator_kickback.rst). With a
+preamplifier ahead of the comparator's latch, ff_hot reads the same counts at trtol 1 and trtol 7 within one
+count, and the deck now restores trtol 7 (``set xtrtol=7``) for both transients. Every unit latch starts at 0
+through ``.ic``, since the operating point at ss_cold had left half of them at 1.
+
+All runs are ``signoff sim signoff/mitcas.toml test_read --corner CORNERS --samples 2`` on 2026-12-20 with
+the preamplifier, eight to twelve simulations sharing the eight cores; iterations are from ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Staircase iterations
+     - Readout iterations
+     - ngspice s, ff_hot (staircase, readout)
+     - Counts (sample 1; sample 2)
+   * - trtol 1 in both, as in the CI run of 2026-12-20 (former comparator)
+     - 20,764 and 21,090
+     - 151,293 and 141,761
+     - 282 and 1,868; 283 and 1,789
+     - ff_hot 75, 80; 63, 72
+   * - trtol 7 staircase, trtol 1 readout
+     - 11,481 and 13,089
+     - 150,892 and 146,907
+     - 145 and 1,773; 163 and 1,698
+     - ff_hot 73, 78; 65, 73
+   * - trtol 7 in both, maximum step 5 ns (kept)
+     - 11,120 to 13,089
+     - 71,778 to 83,943
+     - 147 and 1,069; 162 and 1,071
+     - tt 71, 77; 60, 70. ss_cold 70, 76; 57, 68. ff_hot 73, 78; 66, 73
+   * - trtol 7 in both, maximum step 25 ns
+     - the same
+     - 71,300 to 82,545
+     - 200 and 1,363; 238 and 1,390 (heavier load)
+     - tt 71, 77; 61, 70. ss_cold 70, 76; 57, 67. ff_hot 73, 78; 65, 73
+
+The reading errors of the kept deck are 0.0037 and 0.0126 LSB at tt, 0.0178 and 0.0075 LSB at ss_cold and
+0.0071 and 0.0160 LSB at ff_hot, against 0.03; the tt and ff_hot runs were made before the ``.ic`` line was added,
+whose only effect is the latches' state at the operating point. A 25 ns maximum step moved no count by more than one and saved
+about 1 % of the iterations, so the readout keeps 5 ns. The staircase's unit steps at trtol 7 lie within
+0.0006 LSB of those at trtol 1 at nominal tt and within 0.0005 LSB at ff_hot in both samples.
+
+A run now takes about 94,000 iterations against 167,000: about 20 minutes of ngspice time with eight
+simulations on the eight cores, and about 12 minutes alone at the 7.4 ms an iteration measured before. That
+is the floor that design-review case C1 foresaw; the remaining time points sit in the 3 ns after each clock
+edge, and the comparator's clocking accounts for about a fifth of them (a scratch run with the comparator's
+clock held, 2.5 us of readout at tt: 2,309 accepted points against 2,544).

@@ -29,4 +29,6 @@ That version still missed the limit at tt (5.66 mV) and ff_hot (11.3 mV), and me
 
 Attempt 2 showed the cause of the low gain at ff_hot. The narrow loads held d1 at 0.71 V while the pair's common source sat at 0.90 V, so the input pair had 0.19 V across it, at the edge of triode, and its output conductance set the first stage's gain near 10. The wider loads of attempt 3 lower d1 to 0.58 V and raise the loop gain at ff_hot to 69 dB (UGF 10.4 MHz).
 
-At ff_hot the mean error during the ramp is now 2.6 mV and the static offset 0.3 mV. The peak comes from the comparator's kickback on each clock, about 3 mV on top of the mean, worst just after IRST opens. The next step is to cut that kickback in the comparator (smaller input pair or an isolating stage ahead of it). The integrator draws 53 uA at tt with its 10 uA IBT input, against about 50 uA for the whole test path.
+At ff_hot the mean error during the ramp was then 2.6 mV and the static offset 0.3 mV. The peak came from the comparator's kickback on each clock, about 3 mV on top of the mean, worst just after IRST opens. The integrator draws 53 uA at tt with its 10 uA IBT input, against about 50 uA for the whole test path.
+
+A fourth change, in the comparator and not in the integrator, closed the row: a resistively loaded preamplifier now sits between VINT and VCM and the StrongARM pair, so the latch's kickback lands on the preamplifier's outputs (comparator_kickback.rst). ``signoff sim signoff/mitcas.toml integ_range --corner tt,ss_cold,ff_hot`` on 2026-12-20 read tsum_dev_mv 2.10, 1.89 and 2.63, and the crossed corners 1.77 to 3.24 (doc/crossed_corners.rst). The integrator itself is as attempt 3 left it.
