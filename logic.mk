@@ -23,3 +23,11 @@ $(LOGIC_BUILD)/mitcas_logic_generic.json: $(LOGIC_RTL) flow/synth_event.tcl
 
 $(LOGIC_BUILD)/mitcas_logic_event.spice: $(LOGIC_BUILD)/mitcas_logic_generic.json scripts/logic_to_xspice.py
 	$(PYTHON) scripts/logic_to_xspice.py $< $@
+
+# the logic's Icarus benches on the RTL and the netlist, as signoff runs them
+.PHONY: logic-bench logic-reset
+logic-bench: logic
+	$(PYTHON) scripts/logic_bench.py bench --out $(LOGIC_BUILD)/bench
+
+logic-reset: logic
+	$(PYTHON) scripts/logic_bench.py reset --out $(LOGIC_BUILD)/reset

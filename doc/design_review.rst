@@ -84,7 +84,8 @@ case below held. The table gives the failing case, its severity, the fix, and th
        leaves OT through gating that is not retimed.
      - Leaving test mode clears the data bits first, lets one latching edge pass, then clears TSEL, and only
        then passes normal codes.
-     - the logic bench, once built, ends a conversion early in each phase (open until then)
+     - logic_bench, which ends a conversion in the first clock and in each phase and checks the order at
+       the latch edges, and its planted fault (tsels cleared with the unit bits)
    * - S4
      - medium
      - 22 pF leaves no room for the mirror's ratio error: a unit 0.5 LSB below the master with the mirror

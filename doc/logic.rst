@@ -196,8 +196,150 @@ on that pin (buf_2 on every other output).
    * - cell area, typical Liberty
      - 2750 um^2
 
-What was run
-------------
+Logic bench
+-----------
+
+``benches/logic_bench.sv`` is a self-checking testbench around a reference
+model of the decoder and the sequencer. The model is written in the testbench
+from the tables of this document, not from the RTL. It steps the TEST
+synchronizer, the sequencer's clock within a conversion and the exit count on
+each rising edge and forms the launched word on each falling edge. It takes
+the length of de-integration from the count the comparator stub implies
+(count = m + 2, clipped at 0 and 255, and count + 1 clocks, at most 255), not
+from its own copy of the CMP register.
+
+The bench clocks at 20 MHz and changes d and cmp after the rising edge. Every
+output is compared with the model 1 ns before the falling edge and 1 ns
+before the rising edge of every clock, so a word launched on the wrong edge
+or a clock late fails. From the last 8 clocks of integration to the end of
+de-integration the comparator stub is high until its trip edge, m clocks
+after the swap (m may be negative), and low after it. Elsewhere it is
+random, which the sequencer must ignore. A tester model
+samples SDO on rising edges and reads each frame (a 1 after a 0, then eight
+bits, most significant first), which must end on the last shift clock and
+equal m + 2. The random stimulus has a fixed seed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Stimulus
+     - Checked beyond the model comparison
+   * - power-up
+     - TEST low for 4 clocks, d all ones
+     - none; comparisons start after the fourth falling edge
+   * - decode
+     - the 256 codes ascending, then all 256 again in the order
+       (157 k + 91) mod 256
+     - every code seen decoded correctly at a latch edge
+   * - conversions
+     - ten conversions of units 7, 1, 15, 0, 3, 9, 12, 5, 8 and 14 with
+       counts 64, 0, 255 (clipped), 2, 254, 1, 255 (no trip), 32, 96 and 3;
+       d random, with the next unit set on the edge that starts setup
+     - each SDO frame against m + 2
+   * - TEST raised
+     - asynchronously in five slots of the clock: 0.5 ns after the rising
+       edge, 12.5 ns after it, with the falling edge, 37.5 ns after the
+       rising edge and 0.5 ns before the next
+     - none
+   * - TEST dropped
+     - 18 exits, the last word launched in test mode being the first clock
+       (a one-clock TEST pulse), setup clocks 0, 1, 2, 3 and 15, integrate
+       clocks 0, 1, 40 and 63, de-integrate clocks 0, 1, 2 and the last, and
+       shift clocks 0, 1, 4 and 8; drop slots as for raising
+     - at the latch edges: unit bits cleared with the tsels held, then the
+       tsels cleared, then a normal code (design review case S3)
+   * - every clock
+     - the above
+     - a tsel changes only while its unit's bit is 0 at the latch edges on
+       both sides, and no unit outside the tsels is on while any tsel is
+
+``scripts/logic_bench.py`` runs the bench in Icarus (version 13 or later,
+``-g2012``) on two views: the RTL, and the synthesised netlist
+``build/logic/mitcas_logic.v`` on the kit's functional cell models, whose
+flops and latches switch 1 ns after their clock. It prints ``failures`` and
+``checks`` summed over the views. The command fails, printing no figure, if a
+view does not compile, exits with an error (the bench stops itself after
+50,000 clocks), or prints either figure other than once. ``make
+logic-bench`` runs the same command into ``build/logic/bench``.
+
+Each of these slips in a copy of the RTL made the bench fail on the RTL view
+(scratch runs of 2026-12-20). The first three are test cases in
+``tests/test_logic_bench.py`` and the fourth is the planted fault
+(``tests/faults/tsel_cleared_with_data.patch``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Failures
+   * - count starts at 1 after integration
+     - 395
+   * - count sent least significant bit first
+     - 66
+   * - tsels cleared one clock before the unit bits on exit
+     - 53
+   * - tsels cleared with the unit bits on exit (the planted fault)
+     - 53
+   * - count jumps by two once, at 30
+     - 385
+   * - clip at 254 instead of 255
+     - 382
+   * - no start bit
+     - 37
+   * - thermometer bit k on for d[7:4] of k or more
+     - 1156
+   * - binary bits in reverse order
+     - 917
+   * - outputs launched on the rising edge
+     - 832
+   * - unit index taken from the registered code
+     - 2158
+   * - normal codes one clock early on exit
+     - 65
+   * - integration of 63 clocks
+     - 1103
+
+Reset test
+----------
+
+``benches/logic_reset.sv`` starts with every flop unknown: RTL variables and
+the kit's flop primitives both start at x, and the test stops with an error
+if no output is unknown before the first clock edge. It holds TEST low for
+the 4 clocks that the datasheet's tester procedure gives, with d all ones so
+that an unknown select shows, and then examines the 38 output bits (data,
+tsel, irst and sdo) after the falling edge that follows the fourth rising
+edge and 1 ns before every edge of the next 234 clocks: normal codes, one
+conversion and the exit from test mode. Any bit that is x or z counts as
+unknown. It runs on the synthesised netlist with the kit's cell Verilog
+models and on the RTL, through the same script (``make logic-reset``), and
+prints ``unknown_bits`` and ``checked_bits`` summed over the two views.
+
+With 3 clocks of TEST low instead of 4, the same test reported 38 unknown
+bits on the RTL and 39 on the netlist, so 4 is the least number that works.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command (2026-12-20)
+     - Figures
+     - CPU
+   * - ``signoff sim signoff/mitcas.toml logic_bench --out /tmp/logic/run1 -j 1``
+     - failures 0, checks 20,328 (10,164 a view)
+     - 3.5 s
+   * - ``signoff sim signoff/mitcas.toml logic_reset --out /tmp/logic/run2 -j 1``
+     - unknown bits 0, checked bits 35,644 (17,822 a view)
+     - 2.5 s
+   * - the same logic_bench run on a copy with the planted fault applied
+       and ``make -B logic``
+     - failures 106 (53 a view), row missed
+     - 3.5 s, and 2.5 s for ``make -B logic``
+
+Earlier checks
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -228,5 +370,6 @@ What was run
      - every data bit right one clock after its code, outputs settled within
        1 ns of the falling edge; 5.4 CPU minutes per simulated microsecond
 
-The self-checking logic bench, the reset test and the OpenROAD flow are not
-written yet.
+The Icarus checks in this table used testbenches that were not kept, which
+the logic bench and the reset test replace. The OpenROAD flow is not written
+yet.

@@ -56,7 +56,9 @@ in the locked limits. doc/plots/ holds the INL and DNL of one mismatch sample, t
 | retiming_hold (ps, the project's own row) | at least 300 | 658 | 1224 | 701 | met |
 | unit_match (LSB, ten samples; signoff/unit_array.toml, the project's own row) | at most 0.113 | 0.043 to 0.081 | | | met |
 | sndr, sfdr, model_agreement | | | | | open: the model is not built yet |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | | | | | open: not built yet |
+| logic_bench (failures) and logic_bench_checks | at most 0; at least 256 checks | 0 in 20,328 checks | | | met in `signoff sim` of 2026-12-20, not yet in a CI run |
+| logic_reset (unknown output bits) and logic_reset_checks | at most 0; at least 16 bits | 0 of 35,644 bits | | | met in `signoff sim` of 2026-12-20, not yet in a CI run |
+| logic_setup, logic_hold, logic_routed | | | | | open: the flow is not built yet |
 
 ## Building and testing
 
@@ -86,9 +88,9 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 | cells/ | one leaf block a file, and cells/mitcas.spice, which wires them into the top |
 | rtl/, flow/ | the logic and its synthesis scripts |
 | layout/ | the unit array's layout script (doc/layout.rst) |
-| benches/ | one ngspice deck a bench; wave runs two (wave.sp and wave_supply.sp) through scripts/wave_bench.py |
+| benches/ | one ngspice deck a bench; wave runs two (wave.sp and wave_supply.sp) through scripts/wave_bench.py; logic_bench.sv and logic_reset.sv are the logic's Icarus testbenches, run by scripts/logic_bench.py |
 | model/ | the measurement code (INL and DNL, dynamic records, the tester's count) and the stimulus timing |
-| scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave bench's command and the plot scripts |
+| scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave and logic benches' commands and the plot scripts |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn unit array alone), the locked limits and the pending list; signoff/crossed/ and signoff/read_all/ hold the configurations of the two records outside CI |
 | tests/ | pytest tests, cases the project writes (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | datasheet, design review, logic reference and one note for each design failure (doc/failures/) |
@@ -110,6 +112,7 @@ minute each. doc/failures/bench_cost.rst records each mend with its figures befo
 | power_up (the project's own) | 1 | 0.5 to 0.7 | | 2 |
 | driver (the project's own) | | 0.2 | | 3 |
 | fs_supply, headroom, stability, startup, integ_range | 0.3 to 2 | under 1 | | 3 each, headroom 1 and 1 more with the planted fault |
+| logic_bench, logic_reset (Icarus) | 10 with the flow | 0.06 and 0.04 (`signoff sim`, 2026-12-20) | | 1 each, logic_bench 1 more with its planted fault |
 
 `signoff run signoff/mitcas.toml` took 49 minutes on 8 cores, about 335 CPU minutes, where the run before the
 cost work took 83 minutes and about 510; signoff/unit_array.toml adds about 2 minutes. That is over the plan's
