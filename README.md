@@ -77,7 +77,7 @@ Two more targets make records too long for CI, whose results are kept in doc/:
 | `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); about 30 minutes on eight cores |
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Yosys
-(with read_slang), Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
+(with read_slang), Icarus Verilog 13, Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
 lacks and calls `make test`. The last line of `signoff run` is its verdict, and only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff/pending, which CI prints.
 
