@@ -4,6 +4,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# one ngspice run for every two cores: each run holds about 1 GB of model data, and eight at once on eight cores
+# ran each about twice as long as alone; a machine of two cores runs two
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 3 ]; then echo $$((cores / 2)); else echo $$cores; fi)
+
 .PHONY: all build run test clean stimulus layout crossed read-all
 
 all: build run
@@ -38,7 +42,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit $$?; \
+		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit $$?; \
 	done
 
 # the crossings of process, supply, temperature and passives that the locked corners leave out; not in CI

@@ -16,16 +16,20 @@ from model.linearity import staircase_curves
 from model.measure import endpoint_errors, read_table
 
 
-def linearity(record, target, label):
+def linearity(records, target, label):
+    """INL and DNL of both outputs from one record, or of IOUTP from each of several (mismatch samples)."""
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    for values, name in zip(staircase_curves(record), ("IOUTP", "IOUTN")):
-        inl, dnl = endpoint_errors(values)
-        top.plot(inl, label=name, linewidth=0.9)
-        bottom.plot(np.arange(1, 256), dnl, label=name, linewidth=0.9)
+    for number, record in enumerate(records, 1):
+        curves = staircase_curves(record)
+        names = ("IOUTP", "IOUTN") if len(records) == 1 else (f"sample {number}",)
+        for values, name in zip(curves, names):
+            inl, dnl = endpoint_errors(values)
+            top.plot(inl, label=name, linewidth=0.9 if len(records) == 1 else 0.6)
+            bottom.plot(np.arange(1, 256), dnl, label=name, linewidth=0.9 if len(records) == 1 else 0.6)
     top.set_ylabel("INL (LSB)")
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
-    top.legend(loc="upper right", fontsize=8)
+    top.legend(loc="upper right", fontsize=6 if len(records) > 2 else 8, ncol=2 if len(records) > 2 else 1)
     top.set_title(label, fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
@@ -50,11 +54,16 @@ def wave(record, target, label):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 scripts/plot_datasheet.py")
     parser.add_argument("kind", choices=["linearity", "wave"])
-    parser.add_argument("record", help="a run folder's linearity.txt or wave.txt")
+    parser.add_argument("record", nargs="+", help="a run folder's wave.txt, or one or more linearity.txt")
     parser.add_argument("target")
     parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
-    {"linearity": linearity, "wave": wave}[args.kind](args.record, args.target, args.label)
+    if args.kind == "wave" and len(args.record) != 1:
+        parser.error("wave takes one record")
+    if args.kind == "wave":
+        wave(args.record[0], args.target, args.label)
+    else:
+        linearity(args.record, args.target, args.label)
     print(f"plot: {Path(args.target).resolve()}")
 
 

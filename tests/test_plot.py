@@ -25,3 +25,32 @@ def test_record_plot_fails_on_a_garbled_record(tmp_path):
     done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "wave", str(record), str(tmp_path / "wave.png")],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def staircase(path, bow):
+    """A staircase record whose IOUTP holds each code's current, bowed by `bow` LSB at mid-scale."""
+    start, stop = stimulus.hold_windows()
+    codes = np.arange(256)
+    current = (codes + bow * np.sin(np.pi * codes / 255)) * 3.90625e-6
+    time = np.sort(np.concatenate([start, stop]))
+    ioutp = np.repeat(current, 2)
+    np.savetxt(path, np.column_stack([time, ioutp, current[-1] - ioutp]))
+
+
+def test_linearity_plot_takes_several_samples(tmp_path):
+    records = [tmp_path / "one.txt", tmp_path / "two.txt"]
+    staircase(records[0], 0.1)
+    staircase(records[1], -0.2)
+    target = tmp_path / "inl.png"
+    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "linearity", *map(str, records), str(target)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_linearity_plot_fails_on_a_missing_sample(tmp_path):
+    record = tmp_path / "one.txt"
+    staircase(record, 0.1)
+    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "linearity", str(record),
+                           str(tmp_path / "absent.txt"), str(tmp_path / "inl.png")], capture_output=True, text=True)
+    assert done.returncode != 0
