@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build run test clean stimulus layout crossed read-all
+.PHONY: all build run test clean stimulus layout crossed read-all flow
 
 all: build run
 
@@ -58,6 +58,11 @@ read-all: build
 	cat $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
 	grep -q "^units_read = 15$$" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
 	! grep -q "^error" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
+
+# the logic through the stock OpenROAD flow on sky130hd to a routed design; prints its slack and violations
+flow:
+	rm -rf build/flow
+	$(PYTHON) scripts/flow.py --out build/flow
 
 clean:
 	rm -rf build

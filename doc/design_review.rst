@@ -97,8 +97,10 @@ case below held. The table gives the failing case, its severity, the fix, and th
        that edge through one kit buffer the margin was -91 ps at tt and -7 ps at ff_hot, and the CI run with the
        drawn array read one sine sample at ss_cold half a clock early (25.9 LSB).
      - Two long-channel inverters ahead of each latch hold the word back: 658 ps of margin at tt, 1,224 ps at
-       ss_cold, 701 ps at ff_hot. The flow's output constraint for the kit-cell logic comes with the flow.
-     - driver at every corner (the project's retiming_hold row, at least 300 ps); wave at every corner
+       ss_cold, 701 ps at ff_hot. The flow's constraints hold the kit-cell logic's outputs to the latches with
+       the clock skew and the hold-back stated, so its hold check covers the race.
+     - driver at every corner (the project's retiming_hold row, at least 300 ps); wave at every corner;
+       logic_hold in the flow, at its fast corner
    * - C5
      - medium
      - With DVDD and IREF up first, a 2 us AVDD ramp at ff, 125 C drove IOUTP to 2.05 V and the switch sources

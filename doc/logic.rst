@@ -228,5 +228,5 @@ What was run
      - every data bit right one clock after its code, outputs settled within
        1 ns of the falling edge; 5.4 CPU minutes per simulated microsecond
 
-The self-checking logic bench, the reset test and the OpenROAD flow are not
-written yet.
+"Place and route of the logic" describes the OpenROAD flow and its timing.
+The self-checking logic bench and the reset test are not written yet.

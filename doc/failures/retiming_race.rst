@@ -26,6 +26,6 @@ arrives after the latch has closed: the same bench now gives a hold margin of 65
 and 701 ps at ff_hot, and the inverters slow down with the clock inverse across corners. The setup side keeps
 nearly half a clock. wave then read 0.098, 0.094 and 0.089 LSB at tt, ss_cold and ff_hot, and settle 14.08,
 14.49 and 14.17 ns (``signoff sim signoff/mitcas.toml wave settle driver --corner tt,ss_cold,ff_hot --samples
-0``, 2026-12-20). The project's retiming_hold row holds the margin to 300 ps at every corner. The flow's SDC
-constraint on the logic's outputs, which would cover the kit-cell logic's own clock-to-output timing, comes with
-the flow.
+0``, 2026-12-20). The project's retiming_hold row holds the margin to 300 ps at every corner. The OpenROAD
+flow's hold check at its fast corner covers the race with the kit-cell logic's own clock-to-output timing and the
+clock skew to the latches ("Place and route of the logic", section Unit latches).

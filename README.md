@@ -29,6 +29,9 @@ bench there simulates the drawn unit array as Magic extracts it (capacitance onl
 schematic with estimated wire loads, so each transistor figure below is "extracted array, schematic elsewhere".
 unit_match is the unit array's own row, from its extracted netlist alone. Rows marked "the project's own" are not
 in the locked limits. doc/plots/ holds the INL and DNL of one mismatch sample, the sine record and the layout.
+The three logic flow rows come from `signoff sim signoff/mitcas.toml flow --corner tt` on 2026-12-20, not from that CI
+run. They sit at tt, as the locked rows do, but each is the worst of the flow's own slow and fast Liberty corners
+(doc/flow.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -56,7 +59,10 @@ in the locked limits. doc/plots/ holds the INL and DNL of one mismatch sample, t
 | retiming_hold (ps, the project's own row) | at least 300 | 658 | 1224 | 701 | met |
 | unit_match (LSB, ten samples; signoff/unit_array.toml, the project's own row) | at most 0.113 | 0.043 to 0.081 | | | met |
 | sndr, sfdr, model_agreement | | | | | open: the model is not built yet |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_routed | | | | | open: not built yet |
+| logic_setup (ns, worst of the flow's slow and fast corners; not from CI, see below) | at least 0 | 2.966 | | | met |
+| logic_hold (ns, as above) | at least 0 | 0.193 | | | met |
+| logic_routed (violations after detailed routing, as above) | at most 0 | 0 | | | met |
+| logic_bench, logic_reset | | | | | open: not built yet |
 
 ## Building and testing
 
@@ -74,8 +80,12 @@ Two more targets make records too long for CI, whose results are kept in doc/:
 | `make crossed` | runs each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (signoff/crossed/mitcas.toml, doc/crossed_corners.rst) |
 | `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); about 30 minutes on eight cores |
 
+`make flow` runs the flow bench's script alone, into build/flow: the logic through the stock OpenROAD flow on sky130hd
+to a routed block, then its setup and hold slack over the slow and fast corners and its routing violations
+(doc/flow.rst). It took 7.4 CPU minutes on two cores on 2026-12-20.
+
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Yosys
-(with read_slang), Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
+(with read_slang), OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
 lacks and calls `make test`. The last line of `signoff run` is its verdict, and only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff/pending, which CI prints.
 
@@ -84,7 +94,7 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file, and cells/mitcas.spice, which wires them into the top |
-| rtl/, flow/ | the logic and its synthesis scripts |
+| rtl/, flow/ | the logic, its synthesis scripts, and the OpenROAD flow's design configuration, constraints and hooks |
 | layout/ | the unit array's layout script (doc/layout.rst) |
 | benches/ | one ngspice deck a bench; wave runs two (wave.sp and wave_supply.sp) through scripts/wave_bench.py |
 | model/ | the measurement code (INL and DNL, dynamic records, the tester's count) and the stimulus timing |
@@ -109,6 +119,7 @@ minute each. doc/failures/bench_cost.rst records each mend with its figures befo
 | test_read | 12 (at most 15) | 32 to 36 | 42 to 46 | 6 (three corners, two samples) |
 | power_up (the project's own) | 1 | 0.5 to 0.7 | | 2 |
 | driver (the project's own) | | 0.2 | | 3 |
+| flow (command, the OpenROAD flow on two cores; signoff sim on 2026-12-20, not the CI run) | 10 with logic_bench and logic_reset | 7.7 | | 1 |
 | fs_supply, headroom, stability, startup, integ_range | 0.3 to 2 | under 1 | | 3 each, headroom 1 and 1 more with the planted fault |
 
 `signoff run signoff/mitcas.toml` took 49 minutes on 8 cores, about 335 CPU minutes, where the run before the
