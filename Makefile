@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # ran each about twice as long as alone; a machine of two cores runs two
 SIGNOFF_JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 3 ]; then echo $$((cores / 2)); else echo $$cores; fi)
 
-.PHONY: all build run test clean stimulus layout crossed read-all
+.PHONY: all build run test clean stimulus layout crossed read-all flow
 
 all: build run
 
@@ -62,6 +62,11 @@ read-all: build
 	cat $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
 	grep -q "^units_read = 15$$" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
 	! grep -q "^error" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
+
+# the logic through the stock OpenROAD flow on sky130hd to a routed design; prints its slack and violations
+flow:
+	rm -rf build/flow
+	$(PYTHON) scripts/flow.py --out build/flow
 
 clean:
 	rm -rf build

@@ -371,5 +371,5 @@ Earlier checks
        1 ns of the falling edge; 5.4 CPU minutes per simulated microsecond
 
 The Icarus checks in this table used testbenches that were not kept, which
-the logic bench and the reset test replace. The OpenROAD flow is not written
-yet.
+the logic bench and the reset test replace. "Place and route of the logic"
+describes the OpenROAD flow and its timing.
