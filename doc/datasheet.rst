@@ -149,6 +149,47 @@ pedestal's, comparator's and charge injection's offsets. A conversion takes 90 c
 A count of 255 is clipped and must be rejected. Counts near 64 are typical; 32 to 96 cover units within
 0.5 LSB of the master.
 
+One conversion, with the unit bits latched one clock after the logic launches them (d is the count's
+de-integration clocks; IRST high closes the integrator's reset):
+
+.. code-block:: text
+
+   clock       0     1  2         16              80                80+d               89+d
+   phase       | setup                | integrate 64  | de-integrate d  | shift 9          | setup (next)
+   IRST        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________________________________|‾‾‾‾‾‾
+   TSEL unit   ______|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________
+   unit, master __________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________________________________________
+   1-LSB unit  ___________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
+   VINT        ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________
+   SDO         ______________________________________________________________|S|7|6|5|4|3|2|1|0|__
+
+Every move of the selected unit's current is one latch edge: its test select rises and falls while its bit is 0.
+
+Pass and fail
+~~~~~~~~~~~~~
+
+A unit fails the screen if its count is 0 or 255, or outside 32 to 96. The part passes if the running sum of
+the 15 unit errors (step 4), taken in code order, stays within 0.6 LSB of zero at every thermometer step: that
+sum is the thermometer part of the INL at codes 16, 32, ..., 240. The remaining 0.15 LSB of the 0.75 LSB limit
+holds the binary units, which the test path does not read, and the readings' own error.
+
+The reading of a difference of two units is held within 0.03 LSB of their DC difference (the test_read row),
+shared as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - LSB
+   * - Difference of two counts, one count each (1/64 LSB a count)
+     - 0.016
+   * - Scale: the 1-LSB unit against the mean LSB, 5 % of a 0.2 LSB difference
+     - 0.010
+   * - Unit-dependent charge at the phase edges (one latch edge a move)
+     - 0.002
+   * - Margin
+     - 0.002
+
 Serial output
 -------------
 
