@@ -154,16 +154,17 @@ de-integration clocks; IRST high closes the integrator's reset):
 
 .. code-block:: text
 
-   clock       0     1  2         16              80                80+d               89+d
-   phase       | setup                | integrate 64  | de-integrate d  | shift 9          | setup (next)
-   IRST        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________________________________|‾‾‾‾‾‾
-   TSEL unit   ______|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________
-   unit, master __________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|________________________________________
-   1-LSB unit  ___________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________
-   VINT        ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________
-   SDO         ______________________________________________________________|S|7|6|5|4|3|2|1|0|__
+   clock        0  1  2       16                    80                80+d          89+d
+   phase        | setup       | integrate 64        | de-integrate d  | shift 9     | setup
+   IRST         ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________________________________|‾‾‾‾‾‾‾
+   TSEL unit    ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|____________________
+   unit, master ______|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________________
+   1-LSB unit   ____________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________
+   SDO          ______________________________________________________|S|7|6|5|4|3|2|1|0|___
 
-Every move of the selected unit's current is one latch edge: its test select rises and falls while its bit is 0.
+VINT rises from VCM through the integration and falls back to it during de-integration, where the comparator
+stops the count. Every move of the selected unit's current is one latch edge: its test select rises and falls
+while its bit is 0.
 
 Pass and fail
 ~~~~~~~~~~~~~
