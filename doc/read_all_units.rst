@@ -64,65 +64,104 @@ target judges sample 1 from its log.
 Results
 -------
 
-Not recorded yet. The run of 2026-12-20 (``make read-all READ_ALL_OUT=/tmp/readall/run1``, started 08:13 UTC)
-was stopped after 7 minutes, after its staircases and before any count, to free the machine's cores for a CI
-run. No unit was converted, so there is no reading, no
-reading error and no worst error yet, against the test reading's 0.03 LSB or otherwise.
-
-What did run:
-
-- The staircases of the eight runs are byte-identical to each other and to that of CI's test_read at tt,
-  sample 1 (the CI run of 2026-12-20), so the forced decks hold the same mismatch sample. Each took about
-  240 s of ngspice time.
-- Each run logged its forced pair (unit_large and unit_small name the first and the second unit).
-- The table code read CI's test_read tt sample 1 folder, which converts units 5 and 14: counts 69 and 74,
-  reading errors -0.0186 and 0.0003 LSB against the mean of those two counts only (not the 15).
-
-DC errors of sample 1 at tt, from the same staircase:
+From ``make read-all READ_ALL_OUT=/tmp/readall/run2 READ_ALL_JOBS=4`` on 2026-12-20 (the tree of that day with
+the comparator's preamplifier and trtol 7 in the test reading), mismatch sample 1 at tt. All 15 units were read;
+sample 2 was refused by the command, as intended, and signoff reported that run as failed.
 
 .. list-table::
    :header-rows: 1
 
    * - Unit
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-     - 9
-     - 10
-     - 11
-     - 12
-     - 13
-     - 14
-     - 15
-   * - DC error (LSB)
-     - 0.047
-     - -0.011
-     - -0.027
-     - 0.022
-     - 0.058
-     - -0.032
-     - -0.018
-     - -0.040
-     - 0.011
-     - 0.012
-     - -0.007
-     - -0.033
-     - 0.034
-     - -0.039
-     - 0.022
+     - DC error (LSB)
+     - Count
+     - Reading (LSB)
+     - Reading error (LSB)
+   * - 1
+     - 0.0465
+     - 72
+     - 0.0406
+     - -0.0058
+   * - 2
+     - -0.0106
+     - 75
+     - -0.0063
+     - 0.0044
+   * - 3
+     - -0.0270
+     - 76
+     - -0.0219
+     - 0.0051
+   * - 4
+     - 0.0224
+     - 73
+     - 0.0250
+     - 0.0026
+   * - 5
+     - 0.0576
+     - 71
+     - 0.0562
+     - -0.0014
+   * - 6
+     - -0.0318
+     - 77
+     - -0.0375
+     - -0.0057
+   * - 7
+     - -0.0174
+     - 76
+     - -0.0219
+     - -0.0044
+   * - 8
+     - -0.0399
+     - 77
+     - -0.0375
+     - 0.0024
+   * - 9
+     - 0.0118
+     - 74
+     - 0.0094
+     - -0.0024
+   * - 10
+     - 0.0118
+     - 74
+     - 0.0094
+     - -0.0024
+   * - 11
+     - -0.0072
+     - 75
+     - -0.0063
+     - 0.0010
+   * - 12
+     - -0.0326
+     - 77
+     - -0.0375
+     - -0.0049
+   * - 13
+     - 0.0335
+     - 72
+     - 0.0406
+     - 0.0071
+   * - 14
+     - -0.0391
+     - 77
+     - -0.0375
+     - 0.0016
+   * - 15
+     - 0.0221
+     - 73
+     - 0.0250
+     - 0.0029
 
-A whole run costs about eight times test_read's tt run at trtol 1, which took 28 minutes on a busy machine in
-CI: near 225 CPU minutes, and 30 minutes of wall time on eight free cores.
+The worst reading error is 0.0071 LSB (unit 13), against the test reading's 0.03 LSB on a difference of two
+units, and every reading lies within 0.0071 LSB of its unit's DC error. Unit 1 read count 72 both first (run 1)
+and second (run 8). The eight runs' staircases agreed within 0.001 LSB. The run took 121.5 CPU minutes
+(ngspice's own elapsed time), 37 minutes of wall time with four runs at once and other simulations sharing
+the machine.
 
 What it shows for R1
 --------------------
 
-Once recorded, the run shows whether each unit's reading follows its own DC error within the count's rounding
-(1/64 LSB a count), with no unit-specific offset from how its current moves between GN and GT, and whether a
-count depends on its place in the pair (unit 1). It covers one sample at one corner; test_read covers the
-extreme pair of two samples at every corner. Until it is recorded, R1 stands on test_read alone.
+Each unit's reading follows its own DC error within the count's rounding (1/64 LSB a count, 0.0156 LSB), with
+no unit-specific offset from how its current moves between GN and GT, and unit 1's count does not depend on its
+place in the pair. The run covers one sample at one corner; test_read covers the extreme pair of two samples at
+every corner.

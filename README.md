@@ -79,7 +79,7 @@ Two more targets make records too long for CI, whose results are kept in doc/:
 | Command | What it does |
 |---|---|
 | `make crossed` | runs each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (signoff/crossed/mitcas.toml, doc/crossed_corners.rst) |
-| `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); about 30 minutes on eight cores |
+| `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); 121.5 CPU minutes, 37 minutes with four runs at once, on 2026-12-20 |
 
 `make flow` runs the flow bench's script alone, into build/flow: the logic through the stock OpenROAD flow on sky130hd
 to a routed block, then its setup and hold slack over the slow and fast corners and its routing violations
