@@ -92,6 +92,16 @@ case below held. The table gives the failing case, its severity, the fix, and th
        2 % high and C_int 10 % low needs 1.57 V at DVDD 1.6 V.
      - C_int sized for the top count with the mirror's 3-sigma ratio error, at minimum capacitance and DVDD.
      - integ_range at every corner
+   * - C1
+     - high
+     - test_read's two conversions are about 306 clocks of the whole circuit. At the 150 time points a clock and
+       8 ms an iteration seen on the first circuit, one run costs 12 to 18 CPU minutes however the deck is
+       written, and six runs take up to 110 of the 240 minutes.
+     - The staircase holds each code 2 clocks, the readout stops at the rise of IRST after the second frame, and
+       both transients run at ngspice's trtol of 7, which the comparator's preamplifier made safe: with it the
+       counts at ff_hot agree within one count between trtol 1 and 7. A run takes about 94,000 iterations
+       against 167,000 (doc/failures/bench_cost.rst).
+     - the README's cost table, from the CI run's folders
    * - C3
      - medium
      - Each unit's latch closes on the falling edge that also launches the next word. With a word launched at
