@@ -183,6 +183,20 @@ difference of their counts. What remains is a scale error of 0.086 % on that dif
 leakage, since each of them is off during the other's conversion, which is under 1 pA. The figure is the
 bench's ``tsum_leak_pa``, averaged over the first integration.
 
+Dynamic performance
+-------------------
+
+SNDR and SFDR come from the error-and-noise model (doc/model.rst), not from a transistor record: a 4096-sample
+coherent sine of 1.030 MHz at 20 MS/s is too long for the whole circuit in ngspice. The model takes each unit's
+current and output conductance, each switching unit's delay, time constant and glitch charge, the output node's
+capacitance and the output noise from short block runs at the same corner and mismatch sample, and reads both
+outputs over the first Nyquist zone. By this measure an ideal 8-bit converter reads 51.0 dB, since the output's
+hold takes about 1.1 dB of the quantization noise out of the first zone.
+
+The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+model adds the output noise of a .noise run at code 255 with the clock held, integrated from 4.88 kHz to 10 MHz,
+at every code. It is 0.031 to 0.034 LSB rms and costs under 0.1 dB of SNDR.
+
 Results
 -------
 
@@ -237,12 +251,26 @@ Results
      - 300 ps
      - 658 ps
      - 658 ps (tt)
+   * - SNDR, 1.030 MHz at 20 MS/s, first Nyquist zone (model), three samples
+     - 47 dB
+     - 50.774 dB
+     - 50.624 dB (ss_cold sample 3)
+   * - SFDR, same tone (model), three samples
+     - 60 dBc (stretch)
+     - 67.223 dBc
+     - 66.538 dBc (ss_cold sample 3)
+   * - Model INL against transistor INL, worst code, two samples
+     - 0.1 LSB
+     - 0.0238 LSB
+     - 0.0242 LSB (ss_cold sample 2)
 
 Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; ff_hot is fast, 3.6 V, 125 C,
 DVDD 1.95 V. The README's results table gives every row and its status.
 
 Figures are from the `signoff run signoff/mitcas.toml` that CI made on a clean clone on 2026-12-20, with the
-drawn unit array extracted (capacitance only) and the other blocks as schematics with estimated wire loads.
+drawn unit array extracted (capacitance only) and the other blocks as schematics with estimated wire loads. The
+SNDR, SFDR and model rows are from ``signoff sim signoff/mitcas.toml model`` and ``model_agree`` at the three
+corners on 2026-12-20, not yet from a CI run.
 Settling is read where the output last crosses the band's edge, between simulation points. Supply current is the
 mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell transistors. The worst
 corner column names the corner or the mismatch sample.

@@ -92,6 +92,16 @@ case below held. The table gives the failing case, its severity, the fix, and th
        2 % high and C_int 10 % low needs 1.57 V at DVDD 1.6 V.
      - C_int sized for the top count with the mirror's 3-sigma ratio error, at minimum capacitance and DVDD.
      - integ_range at every corner
+   * - C2
+     - high
+     - signoff fixes a mismatch sample by the simulator's seed, and ngspice draws each device's mismatch in the
+       order that it expands the netlist, so a model fed from another netlist than the transistor record is
+       compared with another sample: two samples differ in INL by over 0.1 LSB at some code in most pairs.
+     - model_agree takes the record and the model's unit currents from one netlist in one ngspice session,
+       ``alterparam`` and ``reset`` between them, each unit's current from code differences with both outputs
+       held by the bench's sources. It prints one thermometer unit and the 8-LSB unit from both parts and fails
+       if they differ by over 0.02 LSB; they differed by 0.0012 to 0.0014 LSB in every run of 2026-12-20.
+     - model_agree at every corner, both samples (the model_agreement row)
    * - C3
      - medium
      - Each unit's latch closes on the falling edge that also launches the next word. With a word launched at

@@ -83,3 +83,43 @@ def count_difference_lsb(count_large, count_small, clocks=64):
     if count_large in (0, 255) or count_small in (0, 255):
         raise BadInput("a count at the end of its range is clipped")
     return (count_small - count_large) / clocks
+
+
+def read_record(path):
+    """One sample a line from a coherent record; a two-column file (time, value) gives its second column."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    first = next((line.split() for line in path.read_text().splitlines() if line.split()), None)
+    if first is None:
+        raise BadInput(f"{path}: empty")
+    table = read_table(path, len(first))
+    if table.shape[1] > 2:
+        raise BadInput(f"{path}: {table.shape[1]} columns, expected one or two")
+    return table[:, -1]
+
+
+def coherent_spectrum(record, cycles, band=None):
+    """SNDR in dB and SFDR in dBc of a record that holds exactly `cycles` periods of one tone.
+
+    The record is taken whole, with no window, so every tone that is not the fundamental lands in one bin.
+    SNDR sets the fundamental's bin against every other bin from the first above DC to `band` (default half the
+    record, the first Nyquist zone of a record of one point a sample); SFDR sets it against the largest of them.
+    """
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or len(record) < 16 or len(record) & (len(record) - 1):
+        raise BadInput(f"a record of {record.shape} points: expected a power of two of at least 16")
+    if not np.all(np.isfinite(record)):
+        raise BadInput("the record holds a value that is not finite")
+    band = len(record) // 2 if band is None else band
+    if not (isinstance(cycles, (int, np.integer)) and 0 < cycles < band <= len(record) // 2):
+        raise BadInput(f"the tone's {cycles!r} cycles must be a whole number within the band of {band} bins")
+    if math.gcd(int(cycles), len(record)) != 1:
+        raise BadInput(f"{cycles} cycles in {len(record)} points repeat the same samples; use an odd number")
+
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    signal = power[cycles]
+    rest = np.delete(power[1:band + 1], cycles - 1)
+    if signal <= 0 or not np.any(rest > 0):
+        raise BadInput("the record holds no tone, or nothing besides it")
+    return 10 * np.log10(signal / rest.sum()), 10 * np.log10(signal / rest.max())

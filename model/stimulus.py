@@ -113,19 +113,61 @@ def hold_windows(count=256):
     return ends - HOLD_WINDOW[0], ends - HOLD_WINDOW[1]
 
 
-def staircase_sources(count=256, level="{dvdd}"):
-    """PWL sources on nodes pattern0..pattern18 that step the unit bits through every code in turn."""
+def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern", low="0"):
+    """PWL sources, one a unit bit, that apply each word of unit bits from its start time on.
+
+    Each source runs from node high to node low, each of which takes the bit's index (ground does not).
+    """
     lines = []
     for index in range(19):
-        points = [(0.0, unit_bits(0)[index])]
-        for code in range(1, count):
-            value = unit_bits(code)[index]
-            if value != points[-1][1]:
-                start = hold_start(code)
-                points += [(start, points[-1][1]), (start + EDGE, value)]
-        words = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in points)
-        lines.append(f"vpattern{index} pattern{index} 0 pwl({words})")
+        points = [(0.0, words[0][index])]
+        for start, word in zip(starts[1:], words[1:]):
+            if word[index] != points[-1][1]:
+                points += [(start, points[-1][1]), (start + EDGE, word[index])]
+        text = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in points)
+        ground = "0" if low == "0" else f"{low}{index}"
+        lines.append(f"{name}{index} {high}{index} {ground} pwl({text})")
     return lines
+
+
+def staircase_sources(count=256, level="{dvdd}", name="vpattern", low="0"):
+    """PWL sources that step the unit bits through every code in turn."""
+    codes = range(count)
+    return word_sources([unit_bits(code) for code in codes], [hold_start(code) for code in codes], level, name, low=low)
+
+
+UNIT_VOLTAGES = (0.0, 0.5)
+
+
+def unit_words():
+    """Words of the held unit patterns: every unit off, then each output unit alone, at each held voltage."""
+    alone = [[0] * 19] + [[int(index == unit) for index in range(19)] for unit in range(19)]
+    return alone * len(UNIT_VOLTAGES)
+
+
+def unit_voltages():
+    """Output voltage at which each held unit pattern is read."""
+    return np.repeat(UNIT_VOLTAGES, len(unit_words()) // len(UNIT_VOLTAGES))
+
+
+STEP_EDGES = (50e-9, 150e-9)
+STEP_STOP = 235e-9
+
+
+def step_clock_source(level="{dvdd}"):
+    """Clock for the model's held step: high at the operating point, so the unit latches pass code 255, then
+    rising edges every PERIOD from PERIOD on (the first rising edge after each of STEP_EDGES passes a new word)."""
+    low = PERIOD / 2 - EDGE
+    return (f"vclock clocksource 0 pulse({level} 0 {PERIOD / 2 * 1e9:.4g}n {EDGE * 1e9:.4g}n {EDGE * 1e9:.4g}n "
+            f"{low * 1e9:.4g}n {PERIOD * 1e9:.4g}n)")
+
+
+def step_words():
+    """Code 255 from the start, code 0 at the first of STEP_EDGES and code 255 again at the second; each word
+    reaches the unit latches SETUP before its edge, while CLK is low and the latches hold."""
+    words = [unit_bits(255), unit_bits(0), unit_bits(255)]
+    starts = [0.0] + [edge - SETUP for edge in STEP_EDGES]
+    return words, starts
 
 
 READ_HOLD = 2

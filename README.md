@@ -55,7 +55,9 @@ in the locked limits. doc/plots/ holds the INL and DNL of one mismatch sample, t
 | power_up_current (mA, the project's own row) | at most 2.7 |  | 1.63 | 1.36 | met |
 | retiming_hold (ps, the project's own row) | at least 300 | 658 | 1224 | 701 | met |
 | unit_match (LSB, ten samples; signoff/unit_array.toml, the project's own row) | at most 0.113 | 0.043 to 0.081 | | | met |
-| sndr, sfdr, model_agreement | | | | | open: the model is not built yet |
+| sndr (dB, model, three samples) | at least 47 | 50.774 to 50.886 | 50.624 to 50.814 | 50.794 to 50.874 | met in `signoff sim` of 2026-12-20, not yet in a CI run |
+| sfdr (dBc, model, three samples; stretch) | at least 60 | 67.223 to 67.374 | 66.538 to 67.288 | 67.235 to 67.380 | met in `signoff sim` of 2026-12-20 (stretch, gates nothing) |
+| model_agreement (LSB, two samples) | at most 0.1 | 0.0226, 0.0238 | 0.0229, 0.0242 | 0.0181, 0.0180 | met in `signoff sim` of 2026-12-20, not yet in a CI run |
 | logic_bench (failures) and logic_bench_checks | at most 0; at least 256 checks | 0 in 20,328 checks | | | met in `signoff sim` of 2026-12-20, not yet in a CI run |
 | logic_reset (unknown output bits) and logic_reset_checks | at most 0; at least 16 bits | 0 of 35,644 bits | | | met in `signoff sim` of 2026-12-20, not yet in a CI run |
 | logic_setup, logic_hold, logic_routed | | | | | open: the flow is not built yet |
@@ -89,8 +91,8 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 | rtl/, flow/ | the logic and its synthesis scripts |
 | layout/ | the unit array's layout script (doc/layout.rst) |
 | benches/ | one ngspice deck a bench; wave runs two (wave.sp and wave_supply.sp) through scripts/wave_bench.py; logic_bench.sv and logic_reset.sv are the logic's Icarus testbenches, run by scripts/logic_bench.py |
-| model/ | the measurement code (INL and DNL, dynamic records, the tester's count) and the stimulus timing |
-| scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave and logic benches' commands and the plot scripts |
+| model/ | the measurement code (INL and DNL, SNDR and SFDR, dynamic records, the tester's count), the stimulus timing, and the error-and-noise model with the readers of its block runs (doc/model.rst) |
+| scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave, model and logic benches' commands and the plot scripts |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn unit array alone), the locked limits and the pending list; signoff/crossed/ and signoff/read_all/ hold the configurations of the two records outside CI |
 | tests/ | pytest tests, cases the project writes (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | datasheet, design review, logic reference and one note for each design failure (doc/failures/) |
@@ -112,6 +114,8 @@ minute each. doc/failures/bench_cost.rst records each mend with its figures befo
 | power_up (the project's own) | 1 | 0.5 to 0.7 | | 2 |
 | driver (the project's own) | | 0.2 | | 3 |
 | fs_supply, headroom, stability, startup, integ_range | 0.3 to 2 | under 1 | | 3 each, headroom 1 and 1 more with the planted fault |
+| model | 2 | 1.24 to 2.37 (`signoff sim` of 2026-12-20, five to seven runs sharing 8 cores) | | 9 (three corners, three samples), and 9 more with its planted fault |
+| model_agree | 4 | 3.98 to 4.32, of which the staircase 3.44 to 3.70 (`signoff sim` of 2026-12-20, seven runs sharing 8 cores) | | 6 (three corners, two samples) |
 | logic_bench, logic_reset (Icarus) | 10 with the flow | 0.06 and 0.04 (`signoff sim`, 2026-12-20) | | 1 each, logic_bench 1 more with its planted fault |
 
 `signoff run signoff/mitcas.toml` took 49 minutes on 8 cores, about 335 CPU minutes, where the run before the
