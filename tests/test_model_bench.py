@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -37,3 +38,25 @@ def test_missing_switch_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     with pytest.raises(SystemExit):
         model_bench.sensed_netlist(tmp_path)
+
+
+def test_model_benches_list_every_block_and_kit_cell_of_their_decks(tmp_path, monkeypatch):
+    config = tomllib.loads(Path("signoff/mitcas.toml").read_text())
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    texts = [model_bench.blocks_deck(tmp_path).read_text(), model_bench.noise_deck(tmp_path).read_text(),
+             model_bench.agree_deck(tmp_path).read_text()]
+    used = set(re.findall(r"sky130_fd_sc_hd__\w+", "".join(texts)))
+    for name in ("model", "model_agree"):
+        (bench,) = [bench for bench in config["bench"] if bench["name"] == name]
+        assert used <= set(bench["cell"])
+        assert set(config["library"]["cells"]) <= set(bench["cell"])
+
+
+
+def test_noise_deck_leaves_klu(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = model_bench.noise_deck(tmp_path).read_text().splitlines()
+    assert lines.index(".options sparse") > lines.index(".include header.spice")
+    assert ".options sparse" not in model_bench.blocks_deck(tmp_path).read_text()
