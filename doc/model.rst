@@ -178,7 +178,10 @@ Every run of both benches met its row. SNDR sits within 0.4 dB of the 50.98 dB t
 with ideal units and no glitch or noise. At tt, samples 1 and 2, the unit errors cost up to 0.07 dB, the glitches
 under 0.02 dB and the noise about 0.08 dB. SFDR is set by the quantization's own spurs, since an ideal 8-bit
 record of this tone reads 67.39 dBc. The noise estimate is three times the 0.01 LSB rms that the architecture
-plan's SNDR budget allowed. The SNDR row still holds with 3.6 dB to spare.
+plan's SNDR budget allowed. The SNDR row still holds with 3.6 dB to spare. A scratch run of the bench's noise deck
+at tt with ngspice's per-device summary (signoff's ngspice settings, 2026-12-20) put 49 % of the output noise
+power in bias_gen's xmnm, 31 % in its xmnin and 9 % in xmp1ma and xmp1mb together, so the reference mirror's noise
+reaches full scale with the chain's current gain. The 500 ohm load gives 2 %.
 
 A unit's current step is not a single pole. Its switches' gate edges inject a spike of either sign, up to about
 25 LSB for a few tenths of a nanosecond, and a unit that joins an output overshoots by about a tenth of its
