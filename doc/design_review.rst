@@ -102,6 +102,16 @@ case below held. The table gives the failing case, its severity, the fix, and th
        counts at ff_hot agree within one count between trtol 1 and 7. A run takes about 94,000 iterations
        against 167,000 (doc/failures/bench_cost.rst).
      - the README's cost table, from the CI run's folders
+   * - C2
+     - high
+     - signoff fixes a mismatch sample by the simulator's seed, and ngspice draws each device's mismatch in the
+       order that it expands the netlist, so a model fed from another netlist than the transistor record is
+       compared with another sample: two samples differ in INL by over 0.1 LSB at some code in most pairs.
+     - model_agree takes the record and the model's unit currents from one netlist in one ngspice session,
+       ``alterparam`` and ``reset`` between them, each unit's current from code differences with both outputs
+       held by the bench's sources. It prints one thermometer unit and the 8-LSB unit from both parts and fails
+       if they differ by over 0.02 LSB; they differed by 0.0012 to 0.0014 LSB in every run of 2026-12-20.
+     - model_agree at every corner, both samples (the model_agreement row)
    * - C3
      - medium
      - Each unit's latch closes on the falling edge that also launches the next word. With a word launched at
