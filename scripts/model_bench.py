@@ -221,6 +221,16 @@ def spectrum(records):
     return min(sndr for sndr, _ in figures), min(sfdr for _, sfdr in figures), figures
 
 
+def write_spectrum(path, records):
+    """Each output's power in the first Nyquist zone against its fundamental: frequency in Hz, then dBc."""
+    band = dac.SAMPLES // 2
+    columns = [np.arange(1, band + 1) / (dac.SAMPLES * stimulus.PERIOD)]
+    for record in records:
+        power = np.abs(np.fft.rfft(record - np.mean(record))) ** 2
+        columns.append(10 * np.log10(np.maximum(power[1:band + 1], 1e-300) / power[dac.CYCLES]))
+    np.savetxt(path, np.column_stack(columns), fmt="%.6g")
+
+
 def model_bench(folder):
     sensed_netlist(folder)
 
@@ -252,6 +262,7 @@ def model_bench(folder):
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
     records = dac.record(dac.sine_codes(), outputs, settlings, load, measured["noise_volts"], points, seed)
     sndr, sfdr, each = spectrum(records)
+    write_spectrum(Path(folder, "spectrum.txt"), records)
     static = dac.transfer(*outputs)
     inl = max(np.max(np.abs(endpoint_errors(curve)[0])) for curve in static)
 

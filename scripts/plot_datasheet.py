@@ -51,17 +51,32 @@ def wave(record, target, label):
     figure.savefig(target, dpi=90)
 
 
+def spectrum(record, target, label):
+    """The model's output spectrum, IOUTP, from a model run's spectrum.txt (frequency, then dBc for each output)."""
+    table = read_table(record, 3)
+    figure, axis = plt.subplots(figsize=(6, 2.8))
+    axis.plot(table[:, 0] / 1e6, table[:, 1], linewidth=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("IOUTP (dBc)")
+    axis.set_ylim(-140, 5)
+    axis.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 scripts/plot_datasheet.py")
-    parser.add_argument("kind", choices=["linearity", "wave"])
-    parser.add_argument("record", nargs="+", help="a run folder's wave.txt, or one or more linearity.txt")
+    parser.add_argument("kind", choices=["linearity", "wave", "spectrum"])
+    parser.add_argument("record", nargs="+", help="a run folder's wave.txt or spectrum.txt, or one or more linearity.txt")
     parser.add_argument("target")
     parser.add_argument("--label", default="")
     args = parser.parse_args(argv)
-    if args.kind == "wave" and len(args.record) != 1:
-        parser.error("wave takes one record")
+    if args.kind != "linearity" and len(args.record) != 1:
+        parser.error(f"{args.kind} takes one record")
     if args.kind == "wave":
         wave(args.record[0], args.target, args.label)
+    elif args.kind == "spectrum":
+        spectrum(args.record[0], args.target, args.label)
     else:
         linearity(args.record, args.target, args.label)
     print(f"plot: {Path(args.target).resolve()}")

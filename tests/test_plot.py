@@ -54,3 +54,23 @@ def test_linearity_plot_fails_on_a_missing_sample(tmp_path):
     done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "linearity", str(record),
                            str(tmp_path / "absent.txt"), str(tmp_path / "inl.png")], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_spectrum_plot_is_a_png(tmp_path):
+    frequency = np.arange(1, 2049) * 20e6 / 4096
+    level = np.full_like(frequency, -90.0)
+    level[210] = 0.0
+    record, target = tmp_path / "spectrum.txt", tmp_path / "spectrum.png"
+    np.savetxt(record, np.column_stack([frequency, level, level]))
+    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "spectrum", str(record), str(target)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_spectrum_plot_fails_on_two_columns(tmp_path):
+    record = tmp_path / "spectrum.txt"
+    record.write_text("1e4 -90\n2e4 -91\n")
+    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "spectrum", str(record), str(tmp_path / "s.png")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
