@@ -242,83 +242,162 @@ at every code. It is 0.031 to 0.034 LSB rms and costs under 0.1 dB of SNDR.
 Results
 -------
 
+Every figure below is from the ``signoff run`` of signoff/mitcas.toml and signoff/unit_array.toml that .ci/run
+made on a clean clone on 2026-12-20 (SIGNOFF PASS for both). "Extracted array" means the drawn unit array as
+Magic extracts it (capacitance only) with every other block as its schematic with estimated wire loads;
+"schematic" marks a bench of blocks without the array (the integrator and comparator, the unit driver). The model rows come from the
+error-and-noise model fed by block runs at the same corner and sample (doc/model.rst). The logic rows come from
+Icarus and from the kit's OpenROAD flow, whose setup and hold slack are the worst of its own slow and fast
+Liberty corners (doc/flow.rst). The worst column names the corner or the mismatch sample.
+
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Parameter (row)
      - Limit
-     - tt
-     - Worst corner
-   * - INL, DC, 256 codes
+     - Worst figure (where)
+     - Source
+   * - INL, DC, 256 codes, both outputs (inl)
      - 0.75 LSB
-     - 0.026 LSB
-     - 0.164 LSB (tt sample 8 (inl_mismatch))
-   * - DNL, DC
+     - 0.026 LSB (tt); 0.025 ss_cold, 0.020 ff_hot
+     - extracted array
+   * - INL, ten mismatch samples at tt (inl_mismatch)
+     - 0.75 LSB
+     - 0.164 LSB (sample 8)
+     - extracted array
+   * - DNL, DC (dnl)
      - 0.5 LSB
-     - 0.031 LSB
-     - 0.174 LSB (tt sample 4 (dnl_mismatch))
-   * - Full-scale shift, AVDD 2.4 to 3.6 V
+     - 0.031 LSB (ff_hot)
+     - extracted array
+   * - DNL, ten mismatch samples at tt (dnl_mismatch)
+     - 0.5 LSB
+     - 0.174 LSB (sample 4)
+     - extracted array
+   * - Full-scale shift, AVDD 2.4 to 3.6 V (fs_vs_avdd)
      - 0.25 LSB
-     - 0.106 LSB
      - 0.139 LSB (ss_cold)
-   * - Full scale over reference, against 255/8
-     - 2 %
-     - 0.023 %
-     - 0.045 % (ff_hot)
-   * - Stack headroom, AVDD 2.4 V (ss_cold; ff_hot the project's own row)
-     - 100 mV
-     - -
-     - 105.7 mV (ff_hot, the project's headroom_fast row)
-   * - Settling of a full-scale step to 0.5 LSB
+     - extracted array
+   * - Stack margin beyond saturation, AVDD 2.4 V (headroom)
+     - at least 100 mV
+     - 151.0 mV (ss_cold)
+     - extracted array
+   * - Settling of a full-scale step to 0.5 LSB (settling)
      - 40 ns
-     - 14.17 ns
-     - 14.49 ns (ss_cold)
-   * - Supply current, 20 MS/s sine, AVDD plus DVDD
+     - 14.48 ns (ss_cold)
+     - extracted array
+   * - Supply current, AVDD plus DVDD, 20 MS/s sine (supply_current)
      - 2.7 mA
-     - 1.313 mA
-     - 1.313 mA (tt)
-   * - Test reading against the DC difference, two samples
+     - 1.318 mA (tt)
+     - extracted array, kit-cell logic
+   * - Whole circuit, 256-code ramp at 20 MS/s (function_ramp)
+     - 1 LSB
+     - 0.013 LSB (tt)
+     - extracted array
+   * - Whole circuit, sine at 20 MS/s (function_wave)
+     - 1 LSB
+     - 0.111 LSB (tt)
+     - extracted array
+   * - Test reading against the DC difference, two samples (test_read)
      - 0.03 LSB
-     - -
-     - 0.0196 LSB (tt sample 1)
-   * - Start-up after a 10 us supply ramp
+     - 0.0178 LSB (ss_cold sample 1)
+     - extracted array
+   * - Active-cascode loop phase margin (acas_stability)
+     - at least 60 deg
+     - 74.3 deg (ss_cold)
+     - extracted array
+   * - Integrator loop phase margin (integrator_stability)
+     - at least 60 deg
+     - 81.2 deg (ff_hot)
+     - extracted array
+   * - VSB loop phase margin (vsb_stability)
+     - at least 60 deg
+     - 89.5 deg (ff_hot)
+     - extracted array
+   * - Start-up after a 10 us supply ramp (startup)
      - 20 us
-     - 10.01 us
      - 10.03 us (ss_cold)
-   * - Power-up, 1 us AVDD ramp: switch sources
-     - 1.8 V
-     - -
-     - 1.29 V (ss_cold)
-   * - Retiming hold margin
-     - 300 ps
-     - 658 ps
-     - 658 ps (tt)
-   * - SNDR, 1.030 MHz at 20 MS/s, first Nyquist zone (model), three samples
-     - 47 dB
-     - 50.774 dB
-     - 50.624 dB (ss_cold sample 3)
-   * - SFDR, same tone (model), three samples
-     - 60 dBc (stretch)
-     - 67.223 dBc
-     - 66.538 dBc (ss_cold sample 3)
-   * - Model INL against transistor INL, worst code, two samples
+     - extracted array
+   * - SNDR, 1.030 MHz at 20 MS/s, three samples (sndr)
+     - at least 47 dB
+     - 50.62 dB (ss_cold sample 3)
+     - model
+   * - SFDR, same tone, three samples (sfdr, stretch)
+     - at least 60 dBc
+     - 66.54 dBc (ss_cold sample 3)
+     - model
+   * - Model INL against transistor INL, two samples (model_agreement)
      - 0.1 LSB
-     - 0.0238 LSB
-     - 0.0242 LSB (ss_cold sample 2)
+     - 0.024 LSB (ss_cold sample 2)
+     - model and extracted array
+   * - Logic bench failures (logic_bench), checks (logic_bench_checks)
+     - 0; at least 256
+     - 0 in 20,328 checks
+     - RTL and synthesised netlist
+   * - Reset test unknown bits (logic_reset), bits checked (logic_reset_checks)
+     - 0; at least 16
+     - 0 of 35,644
+     - RTL and synthesised netlist
+   * - Setup slack, slow corner, 5 % derate (logic_setup)
+     - at least 0 ns
+     - 2.966 ns
+     - routed logic
+   * - Hold slack, fast corner, 5 % derate (logic_hold)
+     - at least 0 ns
+     - 0.193 ns
+     - routed logic
+   * - Routing violations (logic_routed)
+     - 0
+     - 0
+     - routed logic
+
+Rows of the project's own, in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (row)
+     - Limit
+     - Worst figure (where)
+     - Source
+   * - Full scale over reference against 255/8 (fs_ratio)
+     - 2 %
+     - 0.045 % (ff_hot)
+     - extracted array
+   * - Stack margin, AVDD 2.4 V, fast, 125 C, low resistors (headroom_fast)
+     - at least 100 mV
+     - 105.7 mV (ff_hot)
+     - extracted array
+   * - Integrator summing node at the top count (integrator_range)
+     - 5 mV
+     - 2.63 mV (ff_hot)
+     - schematic
+   * - Power-up, 1 us AVDD ramp: switch sources, IOUTP, AVDD current (power_up rows)
+     - 1.8 V, 1.8 V, 2.7 mA
+     - 1.29 V, 0.72 V, 1.63 mA (ss_cold)
+     - extracted array
+   * - Retiming hold margin (retiming_hold)
+     - at least 300 ps
+     - 658 ps (tt)
+     - schematic
+   * - Unit current match of the drawn array, ten samples (unit_match)
+     - 0.113 LSB
+     - 0.081 LSB (sample 10)
+     - extracted array
 
 Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; ff_hot is fast, 3.6 V, 125 C,
-DVDD 1.95 V. The README's results table gives every row and its status.
+DVDD 1.95 V. Settling is read where the output last crosses the band's edge, between simulation points. Supply
+current is the mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell
+transistors.
 
-Figures are from the `signoff run signoff/mitcas.toml` that CI made on a clean clone on 2026-12-20, with the
-drawn unit array extracted (capacitance only) and the other blocks as schematics with estimated wire loads. The
-SNDR, SFDR and model rows are from ``signoff sim signoff/mitcas.toml model`` and ``model_agree`` at the three
-corners on 2026-12-20, not yet from a CI run.
-Settling is read where the output last crosses the band's edge, between simulation points. Supply current is the
-mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with the logic as kit-cell transistors. The worst
-corner column names the corner or the mismatch sample.
-
-.. image:: plots/linearity_tt_sample_1.png
-   :alt: INL and DNL of both outputs, tt, mismatch sample 1
+.. image:: plots/linearity_tt_samples.png
+   :alt: INL and DNL of IOUTP, tt, ten mismatch samples, from the CI run of 2026-12-20
 
 .. image:: plots/wave_tt.png
-   :alt: IOUTP through codes 0 and 255 and 64 samples of a sine, tt
+   :alt: IOUTP through codes 0 and 255 and 64 samples of a sine, tt, from the CI run of 2026-12-20
+
+.. image:: plots/spectrum_tt_sample_3.png
+   :alt: the model's IOUTP spectrum, tt, mismatch sample 3
+
+The spectrum is from ``signoff sim signoff/mitcas.toml model --corner tt --samples 3`` on 2026-12-20 (SNDR
+50.77 dB at sample 3, as in the CI run); the layout is in doc/layout.rst. scripts/plot_datasheet.py writes every
+plot from the run folders named.

@@ -390,3 +390,12 @@ simulations on the eight cores, and about 12 minutes alone at the 7.4 ms an iter
 is the floor that design-review case C1 foresaw; the remaining time points sit in the 3 ns after each clock
 edge, and the comparator's clocking accounts for about a fifth of them (a scratch run with the comparator's
 clock held, 2.5 us of readout at tt: 2,309 accepted points against 2,544).
+
+In CI
+-----
+
+The CI run of 2026-12-20 with the preamplifier, the model benches, the logic benches and the flow, four
+simulations at once on eight cores (``make test`` now passes ``-j`` of half the cores), gave test_read 13.8 to
+15.8 minutes a run, dc_linearity 2.8 to 3.6, settle 1.4 to 1.5, wave 5.1 to 8.7 and ramp 19.2, against 32 to 36,
+5.0 to 5.4, 2.3 to 2.7, 6.6 to 10.4 and 21.0 at eight at once before. The whole .ci/run took 244 minutes of user
+CPU time (README, simulation cost).

@@ -23,15 +23,16 @@ sky130_fd_sc_hd, and doc/datasheet.rst describes the block as its users see it.
 
 ## Results
 
-Figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree on 2026-12-20 (signoff/mitcas.toml:
-SIGNOFF OPEN, 21 of 31 spec items passed, the planted fault caught; signoff/unit_array.toml: SIGNOFF PASS, zero DRC errors, an LVS match and the layout fault caught; .ci/run took 51 minutes in all). Every
-bench there simulates the drawn unit array as Magic extracts it (capacitance only) and every other block as its
-schematic with estimated wire loads, so each transistor figure below is "extracted array, schematic elsewhere".
-unit_match is the unit array's own row, from its extracted netlist alone. Rows marked "the project's own" are not
-in the locked limits. doc/plots/ holds the INL and DNL of one mismatch sample, the sine record and the layout.
-The three logic flow rows come from `signoff sim signoff/mitcas.toml flow --corner tt` on 2026-12-20, not from that CI
-run. They sit at tt, as the locked rows do, but each is the worst of the flow's own slow and fast Liberty corners
-(doc/flow.rst).
+Figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree on 2026-12-20: SIGNOFF PASS
+for signoff/mitcas.toml (31 of 31 spec items, the three planted faults caught) and for signoff/unit_array.toml
+(zero DRC errors, an LVS match, its row and the layout fault caught); .ci/run took 74 minutes on 8 cores. Every
+transistor bench there simulates the drawn unit array as Magic extracts it (capacitance only) and every other
+block as its schematic with estimated wire loads, except integ_range and driver, which hold blocks without the
+array. unit_match is the unit array's own row, from its extracted netlist alone. sndr, sfdr and
+model_agreement come from the error-and-noise model (doc/model.rst); the logic rows from Icarus and the kit's
+OpenROAD flow, whose slack is the worst of its own slow and fast Liberty corners (doc/flow.rst). Rows marked "the
+project's own" are not in the locked limits. doc/datasheet.rst gives the same figures with their sources, and
+doc/plots/ holds the INL and DNL of the ten mismatch samples, the sine record, the model's spectrum and the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,29 +44,29 @@ run. They sit at tt, as the locked rows do, but each is the worst of the flow's 
 | fs_ratio (%, the project's own row) | -2 to 2 | 0.023 | -0.027 | 0.045 | met |
 | headroom (mV) | at least 100 |  | 151.0 |  | met |
 | headroom_fast (mV, the project's own row) | at least 100 |  |  | 105.7 | met |
-| settling (ns) | at most 40 | 14.17 | 14.49 | 14.08 | met |
-| supply_current (mA) | at most 2.7 | 1.313 |  |  | met |
+| settling (ns) | at most 40 | 14.19 | 14.48 | 14.12 | met |
+| supply_current (mA) | at most 2.7 | 1.318 |  |  | met |
 | function_ramp (LSB) | at most 1 | 0.013 |  |  | met |
-| function_wave (LSB) | at most 1 | 0.098 | 0.094 | 0.089 | met |
-| test_read (LSB, two samples) | at most 0.03 | 0.0196, 0.0030 | 0.0023, 0.0080 | 0.0071, 0.0152 | met |
-| acas_stability (deg) | at least 60 | 75.9 | 74.3 | 77.9 | met |
-| integrator_stability (deg) | at least 60 | 93.2 | 102.5 | 81.3 | met |
+| function_wave (LSB) | at most 1 | 0.111 | 0.095 | 0.095 | met |
+| test_read (LSB, two samples) | at most 0.03 | 0.0037, 0.0126 | 0.0178, 0.0075 | 0.0071, 0.0160 | met |
+| acas_stability (deg) | at least 60 | 75.8 | 74.3 | 77.8 | met |
+| integrator_stability (deg) | at least 60 | 93.2 | 102.5 | 81.2 | met |
 | vsb_stability (deg) | at least 60 | 90.1 | 92.4 | 89.5 | met |
 | startup (us) | at most 20 | 10.01 | 10.03 | 10.02 | met |
-| integrator_range (mV, the project's own row) | at most 5 | 4.39 | 2.98 | 5.73 | open (pending) |
+| integrator_range (mV, the project's own row) | at most 5 | 2.10 | 1.89 | 2.63 | met |
 | power_up_switch (V, the project's own row) | at most 1.8 |  | 1.29 | 0.98 | met |
 | power_up_output (V, the project's own row) | at most 1.8 |  | 0.72 | 0.58 | met |
 | power_up_current (mA, the project's own row) | at most 2.7 |  | 1.63 | 1.36 | met |
 | retiming_hold (ps, the project's own row) | at least 300 | 658 | 1224 | 701 | met |
 | unit_match (LSB, ten samples; signoff/unit_array.toml, the project's own row) | at most 0.113 | 0.043 to 0.081 | | | met |
-| sndr (dB, model, three samples) | at least 47 | 50.774 to 50.886 | 50.624 to 50.814 | 50.794 to 50.874 | met in `signoff sim` of 2026-12-20, not yet in a CI run |
-| sfdr (dBc, model, three samples; stretch) | at least 60 | 67.223 to 67.374 | 66.538 to 67.288 | 67.235 to 67.380 | met in `signoff sim` of 2026-12-20 (stretch, gates nothing) |
-| model_agreement (LSB, two samples) | at most 0.1 | 0.0226, 0.0238 | 0.0229, 0.0242 | 0.0181, 0.0180 | met in `signoff sim` of 2026-12-20, not yet in a CI run |
-| logic_bench (failures) and logic_bench_checks | at most 0; at least 256 checks | 0 in 20,328 checks | | | met in `signoff sim` of 2026-12-20, not yet in a CI run |
-| logic_reset (unknown output bits) and logic_reset_checks | at most 0; at least 16 bits | 0 of 35,644 bits | | | met in `signoff sim` of 2026-12-20, not yet in a CI run |
-| logic_setup (ns, worst of the flow's slow and fast corners; not from CI, see below) | at least 0 | 2.966 | | | met |
+| sndr (dB, model, three samples) | at least 47 | 50.77 to 50.89 | 50.62 to 50.81 | 50.79 to 50.87 | met |
+| sfdr (dBc, model, three samples; stretch) | at least 60 | 67.22 to 67.37 | 66.54 to 67.29 | 67.23 to 67.38 | met (stretch, gates nothing) |
+| model_agreement (LSB, two samples) | at most 0.1 | 0.0226, 0.0238 | 0.0229, 0.0242 | 0.0181, 0.0180 | met |
+| logic_bench (failures) and logic_bench_checks | at most 0; at least 256 checks | 0 in 20,328 checks | | | met |
+| logic_reset (unknown output bits) and logic_reset_checks | at most 0; at least 16 bits | 0 of 35,644 bits | | | met |
+| logic_setup (ns, worst of the flow's slow and fast corners) | at least 0 | 2.966 | | | met |
 | logic_hold (ns, as above) | at least 0 | 0.193 | | | met |
-| logic_routed (violations after detailed routing, as above) | at most 0 | 0 | | | met |
+| logic_routed (violations after detailed routing) | at most 0 | 0 | | | met |
 
 ## Building and testing
 
@@ -73,7 +74,7 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything (the logic netlists, the benches' stimulus and the unit array's GDS) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), then writes its plot to build/wave_tt.png; 7.1 CPU minutes on one core, 8.1 minutes of wall time on a busy machine, on 2026-12-20 |
+| `make` | builds everything (the logic netlists, the benches' stimulus and the unit array's GDS) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), then writes its plot to build/wave_tt.png; 7.3 CPU minutes on one core and 7.6 minutes of wall time, on 2026-12-20 |
 | `make test` | runs the measurement code's tests (pytest), then `signoff run` whole on each configuration in signoff/ |
 
 Two more targets make records too long for CI, whose results are kept in doc/:
@@ -108,29 +109,33 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 
 ## Simulation cost
 
-CPU minutes of one run in the CI run above (ngspice's own elapsed seconds from the `rusage all` profile in each
-deck, eight runs sharing the machine's 8 cores), against the architecture plan's budget, and the CI run before the
-cost work. The benches without a profile (fs_supply, headroom, stability, startup, integ_range) took under a
-minute each. doc/failures/bench_cost.rst records each mend with its figures before and after.
+CPU minutes of one run in the CI run above: ngspice's own elapsed seconds from the `rusage all` profile in each
+deck, with `make test` running four simulations at once on the machine's 8 cores (`SIGNOFF_JOBS`, one for every
+two cores, since eight at once ran each about twice as long as alone). The benches without a profile (fs_supply,
+headroom, stability, startup, integ_range) took under a minute each. The column before is the CI run of
+2026-12-20 that preceded this work, at eight simulations at once. doc/failures/bench_cost.rst records each mend
+with its figures before and after.
 
-| Bench | Budget (CPU min) | One run (min) | Before the cost work | Runs in `make test` |
+| Bench | Budget (CPU min) | One run (min) | Before | Runs in `make test` |
 |---|---|---|---|---|
-| dc_linearity | 3.5 | 5.0 to 5.4 | 8 to 12 | 13 (three corners, ten mismatch samples) |
-| settle | 2 | 2.3 to 2.7 | 2 to 3 | 3 |
-| wave | 6 | 6.6; 10.4 at tt with its supply deck | 22 to 25 | 3 |
-| ramp | 20 | 21.0 | 42 | 1 |
-| test_read | 12 (at most 15) | 32 to 36 | 42 to 46 | 6 (three corners, two samples) |
-| power_up (the project's own) | 1 | 0.5 to 0.7 | | 2 |
-| driver (the project's own) | | 0.2 | | 3 |
-| flow (command, the OpenROAD flow on two cores; signoff sim on 2026-12-20, not the CI run) | 10 with logic_bench and logic_reset | 7.7 | | 1 |
-| fs_supply, headroom, stability, startup, integ_range | 0.3 to 2 | under 1 | | 3 each, headroom 1 and 1 more with the planted fault |
-| model | 2 | 1.24 to 2.37 (`signoff sim` of 2026-12-20, five to seven runs sharing 8 cores) | | 9 (three corners, three samples), and 9 more with its planted fault |
-| model_agree | 4 | 3.98 to 4.32, of which the staircase 3.44 to 3.70 (`signoff sim` of 2026-12-20, seven runs sharing 8 cores) | | 6 (three corners, two samples) |
-| logic_bench, logic_reset (Icarus) | 10 with the flow | 0.06 and 0.04 (`signoff sim`, 2026-12-20) | | 1 each, logic_bench 1 more with its planted fault |
+| dc_linearity | 3.5 | 2.8 to 3.6 | 5.0 to 5.4 | 13 (three corners, ten mismatch samples) |
+| settle | 2 | 1.4 to 1.5 | 2.3 to 2.7 | 3 |
+| wave | 6 | 5.1 to 5.2; 8.7 at tt with its supply deck | 6.6; 10.4 at tt | 3 |
+| ramp | 20 | 19.2 | 21.0 | 1 |
+| test_read | 12 (at most 15) | 13.8 to 15.8 | 32 to 36 | 6 (three corners, two samples) |
+| model | 2 | 1.0 to 1.7 | | 9 (three corners, three samples), and 9 more with its planted fault (12.4 in all) |
+| model_agree | 4 | 4.0 to 4.3 | | 6 (three corners, two samples) |
+| power_up (the project's own) | 1 | 0.5 to 0.6 | 0.5 to 0.7 | 2 |
+| driver (the project's own) | | 0.2 | 0.2 | 3 |
+| fs_supply, headroom, stability, startup, integ_range | 0.3 to 2 | under 1 | under 1 | 3 each, headroom 1 and 1 more with its planted fault |
+| flow (command, the OpenROAD flow on two cores) | 10 with logic_bench and logic_reset | 6.4 (the flow's own CPU time) | | 1 |
+| logic_bench, logic_reset (Icarus) | as above | under 0.1 each | | 1 each, logic_bench 1 more with its planted fault |
 
-`signoff run signoff/mitcas.toml` took 49 minutes on 8 cores, about 335 CPU minutes, where the run before the
-cost work took 83 minutes and about 510; signoff/unit_array.toml adds about 2 minutes. That is over the plan's
-240 CPU minutes and over the 300 that bound it, so on a 2-core machine the run would not finish within CI's 120
-minutes. test_read is 206 of the 335: it holds ngspice's truncation tolerance at 1, since the default of 7 moved
-a count at ff_hot by four, and its readout needs about 16 us of the whole circuit (pending row test_read_cost).
-Every bench ran about twice as long under CI's full load as alone (dc_linearity 2.2 to 3.4 minutes alone).
+The profiled simulations and the flow add up to about 237 CPU minutes; `.ci/run` as a whole, builds and
+signoff/unit_array.toml included, took 244 minutes of user CPU time and 74 minutes of wall time. The run before
+this work took about 335 CPU minutes without the model, model_agree, the logic benches and the flow. That is
+within the 300 that bound a run but about 2 % over the 240 aimed at, which on a 2-core machine is CI's whole
+120 minutes; four benches ran over their budget a run (pending row bench_cost). test_read went from 32 to 36
+minutes a run to 13.8 to 15.8: the comparator's preamplifier made its counts independent of the step control, so
+both transients run at ngspice's default trtol of 7, and a run takes about 94,000 iterations where it took
+167,000. ramp stays the longest single run, at 19.2 minutes.
