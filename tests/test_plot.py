@@ -5,6 +5,13 @@ import numpy as np
 
 from model import stimulus
 
+PNG = b"\x89PNG\r\n\x1a\n"
+
+
+def plot(*words):
+    """scripts/plot_datasheet.py with these arguments, its result."""
+    return subprocess.run([sys.executable, "scripts/plot_datasheet.py", *map(str, words)], capture_output=True, text=True)
+
 
 def test_record_plot_is_a_png(tmp_path):
     codes = stimulus.sine_codes()
@@ -12,18 +19,16 @@ def test_record_plot_is_a_png(tmp_path):
     value = np.interp(time, stimulus.output_edges(len(codes)), np.array(codes) * stimulus.LSB_VOLTS)
     record, target = tmp_path / "wave.txt", tmp_path / "wave.png"
     np.savetxt(record, np.column_stack([time, value]))
-    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "wave", str(record), str(target)],
-                          capture_output=True, text=True)
+    done = plot("wave", record, target)
     assert done.returncode == 0, done.stderr
     assert f"plot: {target}" in done.stdout
-    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert target.read_bytes()[:8] == PNG
 
 
 def test_record_plot_fails_on_a_garbled_record(tmp_path):
     record = tmp_path / "wave.txt"
     record.write_text("0 1e-3\nnot a number\n")
-    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "wave", str(record), str(tmp_path / "wave.png")],
-                          capture_output=True, text=True)
+    done = plot("wave", record, tmp_path / "wave.png")
     assert done.returncode != 0
 
 
@@ -42,17 +47,15 @@ def test_linearity_plot_takes_several_samples(tmp_path):
     staircase(records[0], 0.1)
     staircase(records[1], -0.2)
     target = tmp_path / "inl.png"
-    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "linearity", *map(str, records), str(target)],
-                          capture_output=True, text=True)
+    done = plot("linearity", *records, target)
     assert done.returncode == 0, done.stderr
-    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert target.read_bytes()[:8] == PNG
 
 
 def test_linearity_plot_fails_on_a_missing_sample(tmp_path):
     record = tmp_path / "one.txt"
     staircase(record, 0.1)
-    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "linearity", str(record),
-                           str(tmp_path / "absent.txt"), str(tmp_path / "inl.png")], capture_output=True, text=True)
+    done = plot("linearity", record, tmp_path / "absent.txt", tmp_path / "inl.png")
     assert done.returncode != 0
 
 
@@ -62,15 +65,13 @@ def test_spectrum_plot_is_a_png(tmp_path):
     level[210] = 0.0
     record, target = tmp_path / "spectrum.txt", tmp_path / "spectrum.png"
     np.savetxt(record, np.column_stack([frequency, level, level]))
-    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "spectrum", str(record), str(target)],
-                          capture_output=True, text=True)
+    done = plot("spectrum", record, target)
     assert done.returncode == 0, done.stderr
-    assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert target.read_bytes()[:8] == PNG
 
 
 def test_spectrum_plot_fails_on_two_columns(tmp_path):
     record = tmp_path / "spectrum.txt"
     record.write_text("1e4 -90\n2e4 -91\n")
-    done = subprocess.run([sys.executable, "scripts/plot_datasheet.py", "spectrum", str(record), str(tmp_path / "s.png")],
-                          capture_output=True, text=True)
+    done = plot("spectrum", record, tmp_path / "s.png")
     assert done.returncode != 0
