@@ -37,7 +37,7 @@ def test_wave_command_lists_every_kit_cell_of_its_decks():
         for included in re.findall(r"(?m)^\.include \.\./(build/logic/\S+)", text):
             path = Path(included)
             if not path.is_file():
-                pytest.skip(f"{path} is not built; run make build")
+                pytest.fail(f"{path} is not built; run make build")
             texts.append(path.read_text())
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", "".join(texts)))
     assert used <= set(bench["cell"])

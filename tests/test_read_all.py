@@ -118,7 +118,7 @@ def test_command_lists_every_kit_cell_of_test_read():
     texts = [Path("benches/test_read.sp").read_text()]
     logic = Path("build/logic/mitcas_logic_event.spice")
     if not logic.is_file():
-        pytest.skip(f"{logic} is not built; run make build")
+        pytest.fail(f"{logic} is not built; run make build")
     texts.append(logic.read_text())
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", "".join(texts)))
     assert used <= set(bench["cell"])
