@@ -99,6 +99,12 @@ def read_record(path):
     return table[:, -1]
 
 
+def power_spectrum(record):
+    """Power of each bin of a whole record, its mean taken out, with no window."""
+    record = np.asarray(record, dtype=float)
+    return np.abs(np.fft.rfft(record - record.mean())) ** 2
+
+
 def coherent_spectrum(record, cycles, band=None):
     """SNDR in dB and SFDR in dBc of a record that holds exactly `cycles` periods of one tone.
 
@@ -117,7 +123,7 @@ def coherent_spectrum(record, cycles, band=None):
     if math.gcd(int(cycles), len(record)) != 1:
         raise BadInput(f"{cycles} cycles in {len(record)} points repeat the same samples; use an odd number")
 
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    power = power_spectrum(record)
     signal = power[cycles]
     rest = np.delete(power[1:band + 1], cycles - 1)
     if signal <= 0 or not np.any(rest > 0):

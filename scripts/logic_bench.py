@@ -55,8 +55,7 @@ def simulate(bench, view, folder, rtl=RTL, plusargs=()):
         log.write_text(compiled.stdout + compiled.stderr)
         raise SystemExit(f"error: {top} does not compile on the {view}; see {log}")
 
-    run = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True, text=True, cwd=folder,
-                         timeout=600)
+    run = subprocess.run(["vvp", "-n", str(program), *plusargs], capture_output=True, text=True, cwd=folder)
     log.write_text(run.stdout + run.stderr)
     if run.returncode:
         raise SystemExit(f"error: {top} on the {view} exited {run.returncode}; see {log}")

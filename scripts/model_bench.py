@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 from model import blocks, dac, stimulus
 from model.dynamic import window_means
 from model.linearity import staircase_curves
-from model.measure import BadInput, coherent_spectrum, endpoint_errors, read_table
+from model.measure import BadInput, coherent_spectrum, endpoint_errors, power_spectrum, read_table
+
+import ngspice_deck
 
 LSB = 1e-3 / 256
 OUTPUT_UNITS = len(dac.WEIGHTS)
@@ -75,30 +76,22 @@ def common_lines(top, clocked=True):
 
 
 def write_deck(folder, name, title, lines, solver=None):
-    header = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    if solver:
-        header.append(solver)
-    path = Path(folder, f"{name}.sp")
-    path.write_text("\n".join(header + lines + [".end"]) + "\n")
-    return path
+    return ngspice_deck.write(Path(folder, f"{name}.sp"), title, lines + [".end"], solver)
 
 
 def simulate(folder, name):
     """Run one deck; any ngspice error, or an operating point that fell back to a transient, fails the bench.
     Returns the log and ngspice's elapsed seconds."""
     log = Path(folder, f"{name}.log")
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    code, text, errors = ngspice_deck.run(Path(folder, f"{name}.sp"), log)
     if "transient op" in text.lower():
         errors.append("an operating point failed and became a transient one")
-    if done.returncode or errors:
-        raise SystemExit(f"error: {name} failed (exit {done.returncode}): {errors[:3]}; see {log}")
-    elapsed = [float(value) for value in re.findall(r"Total elapsed time \(seconds\) = +([\d.]+)", text)]
-    if not elapsed:
+    if code or errors:
+        raise SystemExit(f"error: {name} failed (exit {code}): {errors[:3]}; see {log}")
+    elapsed = ngspice_deck.elapsed_seconds(text)
+    if elapsed is None:
         raise SystemExit(f"error: {name} printed no rusage profile; see {log}")
-    return text, elapsed[-1]
+    return text, elapsed
 
 
 def figures_in(text, prefix):
@@ -226,7 +219,7 @@ def write_spectrum(path, records):
     band = dac.SAMPLES // 2
     columns = [np.arange(1, band + 1) / (dac.SAMPLES * stimulus.PERIOD)]
     for record in records:
-        power = np.abs(np.fft.rfft(record - np.mean(record))) ** 2
+        power = power_spectrum(record)
         columns.append(10 * np.log10(np.maximum(power[1:band + 1], 1e-300) / power[dac.CYCLES]))
     np.savetxt(path, np.column_stack(columns), fmt="%.6g")
 

@@ -1,6 +1,4 @@
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import tester
 from model.measure import BadInput
+
+import ngspice_deck
 
 UNITS = 15
 # D[3:0] names, first and second conversion of each run; unit 1 comes back second in the last run
@@ -33,32 +33,17 @@ def deck(first, second, folder):
     forced = [f"* pair forced by scripts/read_all.py: units {first} and {second}",
               f"let large = {first - 1}", f"let small = {second - 1}",
               f"let most = step[{first - 1}]", f"let least = step[{second - 1}]"]
-    body = body[:at] + forced + body[at:]
-    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [re.sub(r"^\.include \.\./", f".include {ROOT}/", line) for line in body]
-    path = Path(folder, "run.sp")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return ngspice_deck.write(Path(folder, "run.sp"), title, body[:at] + forced + body[at:])
 
 
 def simulate(pair, base):
     """One ngspice run of a pair in its own folder; returns (pair, folder, problem or None)."""
     folder = Path(base, f"units_{pair[0]}_{pair[1]}")
     folder.mkdir(exist_ok=True)
-    path = deck(*pair, folder)
-    log = folder / "run.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if done.returncode or errors:
-        return pair, folder, f"ngspice exit {done.returncode}: {errors[:3]}"
+    code, _, errors = ngspice_deck.run(deck(*pair, folder), folder / "run.log")
+    if code or errors:
+        return pair, folder, f"ngspice exit {code}: {errors[:3]}"
     return pair, folder, None
-
-
-def elapsed_seconds(log):
-    """ngspice's own elapsed seconds at the last rusage of a run, or None."""
-    found = re.findall(r"Total elapsed time \(seconds\) = +(\S+)", Path(log).read_text())
-    return float(found[-1]) if found else None
 
 
 def gather(runs, dvdd):
@@ -118,7 +103,7 @@ def main():
     # eight runs of two units, one ngspice a core
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(lambda pair: simulate(pair, folder), PAIRS))
-    seconds = [elapsed_seconds(run[1] / "run.log") for run in runs]
+    seconds = [ngspice_deck.elapsed_seconds((run[1] / "run.log").read_text()) for run in runs]
 
     # table against the means of the 15 units
     counts, repeat, currents, lsb, problems = gather(runs, dvdd)

@@ -1,8 +1,6 @@
 import contextlib
 import io
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,27 +9,17 @@ sys.path.insert(0, str(ROOT))
 
 from model import dynamic
 
-
-def deck(bench, folder):
-    """The bench's deck on signoff's models and netlist: its title, then their includes, then its own lines."""
-    title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [re.sub(r"^\.include \.\./", f".include {ROOT}/", line) for line in body]
-    path = Path(folder, f"{bench}.sp")
-    path.write_text("\n".join(lines) + "\n")
-    return path
+import ngspice_deck
 
 
 def simulate(bench, folder):
-    """Run one deck in folder; any ngspice error fails the bench."""
-    path = deck(bench, folder)
+    """Run one bench deck on signoff's models and netlist in folder; any ngspice error fails the bench."""
+    title, *body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    path = ngspice_deck.write(Path(folder, f"{bench}.sp"), title, body)
     log = Path(folder, f"{bench}.log")
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if done.returncode or errors:
-        raise SystemExit(f"error: {bench} failed (exit {done.returncode}): {errors[:3]}; see {log}")
+    code, _, errors = ngspice_deck.run(path, log)
+    if code or errors:
+        raise SystemExit(f"error: {bench} failed (exit {code}): {errors[:3]}; see {log}")
 
 
 def measure(record, path):
