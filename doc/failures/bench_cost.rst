@@ -398,4 +398,5 @@ The CI run of 2026-12-20 with the preamplifier, the model benches, the logic ben
 simulations at once on eight cores (``make test`` now passes ``-j`` of half the cores), gave test_read 13.8 to
 15.8 minutes a run, dc_linearity 2.8 to 3.6, settle 1.4 to 1.5, wave 5.1 to 8.7 and ramp 19.2, against 32 to 36,
 5.0 to 5.4, 2.3 to 2.7, 6.6 to 10.4 and 21.0 at eight at once before. The whole .ci/run took 244 minutes of user
-CPU time (README, simulation cost).
+CPU time (README, simulation cost), where the CI run before took about 335 CPU minutes of ngspice time without
+the model, model_agree, the logic benches and the flow.

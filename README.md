@@ -131,9 +131,8 @@ with its figures before and after.
 | flow (command, the OpenROAD flow on two cores) | 10 with logic_bench and logic_reset | 6.4 (the flow's own CPU time) | | 1 |
 | logic_bench, logic_reset (Icarus) | as above | under 0.1 each | | 1 each, logic_bench 1 more with its planted fault |
 
-The profiled simulations and the flow add up to about 237 CPU minutes; `.ci/run` as a whole, builds and
-signoff/unit_array.toml included, took 244 minutes of user CPU time and 74 minutes of wall time. The run before
-this work took about 335 CPU minutes without the model, model_agree, the logic benches and the flow. That is
+`make test` in that CI run took 244 minutes of user CPU time and 74 minutes of wall time, builds and
+signoff/unit_array.toml included; the profiled simulations and the flow account for about 237 of them. That is
 within the 300 that bound a run but about 2 % over the 240 aimed at, which on a 2-core machine is CI's whole
 120 minutes; four benches ran over their budget a run (pending row bench_cost). test_read went from 32 to 36
 minutes a run to 13.8 to 15.8: the comparator's preamplifier made its counts independent of the step control, so
