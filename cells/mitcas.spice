@@ -105,11 +105,15 @@ xanalog AVDD DVDD VSS IREF CLK DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 D
 
 .subckt mitcas AVDD DVDD VSS IREF D0 D1 D2 D3 D4 D5 D6 D7 CLK TEST IOUTP IOUTN SDO
 xcore AVDD DVDD VSS IREF CLK DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15 DATA16 DATA17 DATA18 DATA19 TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 irst IOUTP IOUTN cmp mitcas_core
-xlogic DVDD VSS CLK TEST D0 D1 D2 D3 D4 D5 D6 D7 cmp DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15 DATA16 DATA17 DATA18 DATA19 TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 irst SDO mitcas_logic
+xlogic DVDD VSS CLK TEST D0 D1 D2 D3 D4 D5 D6 D7 cmp DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15 DATA16 DATA17 DATA18 DATA19 TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 irst sdo_logic mitcas_logic
+xsdo DVDD VSS sdo_logic SDO sdo_driver
+cwsdo sdo_logic VSS 20f
 .ends mitcas
 
 * the same top with the logic as an event-driven gate model, for records too long for its transistors
 .subckt mitcas_event AVDD DVDD VSS IREF D0 D1 D2 D3 D4 D5 D6 D7 CLK TEST IOUTP IOUTN SDO
 xcore AVDD DVDD VSS IREF CLK DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15 DATA16 DATA17 DATA18 DATA19 TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 irst IOUTP IOUTN cmp mitcas_core
-xlogic DVDD VSS CLK TEST D0 D1 D2 D3 D4 D5 D6 D7 cmp DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15 DATA16 DATA17 DATA18 DATA19 TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 irst SDO mitcas_logic_event
+xlogic DVDD VSS CLK TEST D0 D1 D2 D3 D4 D5 D6 D7 cmp DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 DATA8 DATA9 DATA10 DATA11 DATA12 DATA13 DATA14 DATA15 DATA16 DATA17 DATA18 DATA19 TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 irst sdo_logic mitcas_logic_event
+xsdo DVDD VSS sdo_logic SDO sdo_driver
+cwsdo sdo_logic VSS 20f
 .ends mitcas_event

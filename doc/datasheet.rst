@@ -194,23 +194,38 @@ shared as follows:
 Serial output
 -------------
 
-SDO is driven from DVDD by a sky130_fd_sc_hd__buf_16. Each bit is launched on the falling edge of CLK and the
-tester samples it on the next rising edge, half a clock later. SDO moves only in the shift phase, after the
-count is latched.
+SDO is driven from DVDD by sdo_driver, two inverters whose output stage (n 10 um, p 32 um) takes the rated load
+outside the logic block, so the logic's own output sees only the driver's input. Each bit is launched on the
+falling edge of CLK and the tester samples it on the next rising edge, half a clock later. SDO moves only in the
+shift phase, after the count is latched. The flow's constraint gives the logic 10 ns of the half clock for the
+tester's setup and 5 ns for the driver, which the sdo_delay row holds.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Value
+     - tt
+     - ss_cold
+     - ff_hot
    * - Rated load
-     - 5 pF, the input of a pad driver or of the microcontroller's test logic with its route
-   * - Edge, 10 to 90 %, ss_cold, 5 pF
-     - 9.0 ns rising, 2.5 ns falling
-   * - Bit within 10 % of its level after the falling edge of CLK, ss_cold
-     - 10.4 ns
-   * - Margin before the sampling edge, ss_cold
-     - 14.8 ns of the 25 ns half clock
+     - 5 pF
+     -
+     -
+   * - Driver delay, input to 90 % (sdo_delay, at most 5 ns)
+     - 2.11 ns
+     - 3.14 ns
+     - 2.16 ns
+   * - Edge, 10 to 90 %, rising and falling
+     - 1.78, 1.75 ns
+     - 2.72, 1.98 ns
+     - 1.53, 1.83 ns
+   * - Peak DVDD current of an edge
+     - 5.9 mA
+     - 3.3 mA
+     - 7.4 mA
+
+The figures come from ``signoff sim signoff/mitcas.toml sdo_driver --corner tt,ss_cold,ff_hot`` on 2026-12-20,
+with the logic's last buffer (sky130_fd_sc_hd__buf_2) driving the driver's input.
 
 Leakage into the test sum
 -------------------------

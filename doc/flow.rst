@@ -57,8 +57,6 @@ Flow settings
      - 40 %, 0.6
    * - SYNTH_ARGS
      - -nofsm, so the phase register keeps its binary code as in the transistor netlists
-   * - PRE_FLOORPLAN_TCL
-     - ``flow/sdo_driver.tcl``, one buf_16 on sdo, kept from the resizer
 
 The flow synthesises the RTL with its own Yosys script, so its netlist is not the one that ``flow/synth.tcl``
 gives the transistor benches. Synthesis maps onto the typical Liberty, and every later step times the slow
@@ -146,17 +144,17 @@ the hold-back.
 SDO driver
 ~~~~~~~~~~
 
-The rated 5 pF on SDO is the largest load in buf_16's tables and its max_capacitance at both corners.
-``flow/sdo_driver.tcl`` inserts one buf_16 after the sdo flip-flop before the floorplan, as both transistor
-netlists do, and marks it and the sdo net dont_touch. Without it the flow stops in global placement (failure note
-"Flow stops on the SDO load").
+sdo leaves the block into sdo_driver, a two-inverter driver of the analog top (cells/sdo_driver.spice) that
+takes the rated 5 pF, so the constraint loads the port with 30 fF (the driver's input and its route) and gives
+the tester's 10 ns setup and the driver's 5 ns, which the sdo_delay row bounds, as output delay. The kit's
+largest buffer could not drive 5 pF within its own slew limit at the slow corner (failure note "Flow stops on the
+SDO load").
 
 Results
 -------
 
-``signoff sim signoff/mitcas.toml flow --corner tt --out /tmp/flow/sim1 -j 1`` on 2026-12-20 printed the rows
-logic_setup, logic_hold and logic_routed as met. The run took 7.7 CPU minutes and 5.5 minutes of wall time on
-two cores. ``make flow`` on the same day printed the same figures in 7.4 CPU minutes.
+``python3 scripts/flow.py --out build/flow --cores 2`` (the flow bench's command, as ``make flow`` runs it) on
+2026-12-20 printed the figures below in 4.9 CPU minutes of the flow's own.
 
 .. list-table::
    :header-rows: 1
@@ -167,15 +165,15 @@ two cores. ``make flow`` on the same day printed the same figures in 7.4 CPU min
      - Outputs to the unit latches, setup (ns)
      - Outputs to the unit latches, hold (ns)
    * - slow (ss_100C_1v60)
-     - 2.966
-     - 0.640
-     - 20.465
-     - 2.309
+     - 2.945
+     - 0.635
+     - 20.525
+     - 2.312
    * - fast (ff_n40C_1v95)
-     - 4.253
-     - 0.193
-     - 22.027
-     - 1.168
+     - 4.247
+     - 0.190
+     - 22.050
+     - 1.169
 
 .. list-table::
    :header-rows: 1
@@ -183,19 +181,17 @@ two cores. ``make flow`` on the same day printed the same figures in 7.4 CPU min
    * - Figure
      - Value
    * - setup_slack_ns (logic_setup, at least 0)
-     - 2.9656, on irst, whose 5 ns budget binds
+     - 2.9447, on irst, whose 5 ns budget binds
    * - hold_slack_ns (logic_hold, at least 0)
-     - 0.1930, at the fast corner, from the synchronizer's first flip-flop to its second
+     - 0.1897, at the fast corner
    * - violations (logic_routed, at most 0)
-     - 0, with no routing violation left after 6 detailed-routing iterations and no antenna violation
+     - 0: no routing, antenna, max-slew, max-capacitance or max-fanout violation in the flow's final reports
    * - cells
-     - 480 (72 flip-flops, 99 taps, 9 clock buffers and 62 repair buffers), 4,041 um^2
+     - 479 (72 flip-flops, 96 taps, 9 clock buffers and 64 repair buffers), 4,005 um^2
    * - die
      - 88.37 um by 88.37 um
-   * - electrical rules
-     - one max-slew violation at the slow corner, sdo's buf_16 into 5 pF (7.36 ns against 7.32 ns)
 
-At the fast corner the outputs to the unit latches change 1.168 ns later than the hold-back and skew require. Without the hold-back inverters that margin would be 1.168 - 0.658 = 0.510 ns (arithmetic, not a
+At the fast corner the outputs to the unit latches change 1.169 ns later than the hold-back and skew require. Without the hold-back inverters that margin would be 1.169 - 0.658 = 0.511 ns (arithmetic, not a
 run), so the logic's clock insertion and clock-to-output delay alone cover the skew there.
 
 What was not run

@@ -155,9 +155,9 @@ the master off, so nothing is integrated and the count reads near its offset.
 
 Sdo is launched on the falling edge, so the tester samples it on the rising
 edge. The start bit is valid at the rising edge that ends shift clock 0. Sdo
-leaves the block through a sky130_fd_sc_hd__buf_16, which both netlists add
-after the synthesised flop, because its 5 pF load is far above what a
-flop or a small buffer swings within half a clock at ss_cold.
+leaves the block into sdo_driver in the analog top, which drives the pin's
+5 pF, because that load is beyond the slew limit of the kit's largest buffer
+at the slow corner.
 
 Leaving test mode
 -----------------

@@ -20,4 +20,3 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
-export PRE_FLOORPLAN_TCL = $(MITCAS_ROOT)/flow/sdo_driver.tcl

@@ -10,7 +10,8 @@ set_timing_derate -late 1.05
 # drive and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.03 [get_ports {data[*] tsel[*] irst}]
-set_load 5.0 [get_ports sdo]
+# sdo drives the input of sdo_driver, which drives the pin's rated 5 pF outside this block
+set_load 0.03 [get_ports sdo]
 
 # d and test from the host, launched on the rising edge
 set host_input_max 10.0
@@ -46,7 +47,9 @@ set irst_settle 5.0
 set_output_delay -clock clk -max [expr {$period - $irst_settle}] [get_ports irst]
 set_output_delay -clock clk -min 0.0 [get_ports irst]
 
-# sdo, launched on the falling edge, is sampled by the tester on the next rising edge
+# sdo, launched on the falling edge, is sampled by the tester on the next rising edge, after sdo_driver's
+# delay into 5 pF, bounded by the sdo_delay row
 set tester_setup 10.0
-set_output_delay -clock clk -max $tester_setup [get_ports sdo]
+set sdo_driver_delay 5.0
+set_output_delay -clock clk -max [expr {$tester_setup + $sdo_driver_delay}] [get_ports sdo]
 set_output_delay -clock clk -min 0.0 [get_ports sdo]

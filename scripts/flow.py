@@ -73,17 +73,23 @@ def figures(work, sta_text):
     route = metrics(logs / "5_2_route.json")
     setup = number(final, "finish__timing__setup__ws", "6_report.json")
     hold = number(final, "finish__timing__hold__ws", "6_report.json")
-    drc = number(route, "detailedroute__route__drc_errors", "5_2_route.json")
-    antenna = number(route, "detailedroute__antenna__violating__nets", "5_2_route.json")
-    if drc < 0 or antenna < 0:
-        raise FlowError(f"5_2_route.json: negative count (drc {drc}, antenna {antenna})")
+    counts = {
+        "drc": number(route, "detailedroute__route__drc_errors", "5_2_route.json"),
+        "antenna": number(route, "detailedroute__antenna__violating__nets", "5_2_route.json"),
+        "max_slew": number(final, "finish__timing__drv__max_slew", "6_report.json"),
+        "max_capacitance": number(final, "finish__timing__drv__max_cap", "6_report.json"),
+        "max_fanout": number(final, "finish__timing__drv__max_fanout", "6_report.json"),
+    }
+    for name, count in counts.items():
+        if count < 0 or count != int(count):
+            raise FlowError(f"{name} violations: {count} is not a count")
 
     table = corner_slack(sta_text)
     for name, flow_value in (("setup", setup), ("hold", hold)):
         worst = min(row[name] for row in table.values())
         if abs(worst - flow_value) > 0.001:
             raise FlowError(f"{name} slack: the flow's report gives {flow_value} ns, the corners' worst {worst} ns")
-    return setup, hold, int(drc + antenna), table
+    return setup, hold, {name: int(count) for name, count in counts.items()}, table
 
 
 def run(command, work, log, env):
@@ -117,7 +123,7 @@ def main(argv=None):
     env["FLOW_RESULTS"] = str(work / "results" / DESIGN)
     env["FLOW_LIBRARIES"] = " ".join(f"{corner} {library}" for corner, library in pairs)
     run(["openroad", "-exit", "-no_init", str(ROOT / "flow" / "slack.tcl")], work, "slack.log", env)
-    setup, hold, violations, table = figures(work, Path(work, "slack.log").read_text())
+    setup, hold, counts, table = figures(work, Path(work, "slack.log").read_text())
 
     for corner in ("slow", "fast"):
         row = table[corner]
@@ -127,7 +133,8 @@ def main(argv=None):
     print(f"flow CPU time: {(usage.ru_utime + usage.ru_stime) / 60:.1f} minutes")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"violations = {violations}")
+    print("violations after routing: " + ", ".join(f"{name} {count}" for name, count in counts.items()))
+    print(f"violations = {sum(counts.values())}")
     return 0
 
 

@@ -5,7 +5,6 @@ from pathlib import Path
 
 PORTS = ["DVDD", "VSS", "CLK", "TEST", *(f"D{bit}" for bit in range(8)), "CMP", *(f"DATA{bit}" for bit in range(20)),
          *(f"TSEL{bit}" for bit in range(16)), "IRST", "SDO"]
-DRIVERS = {"SDO": "sky130_fd_sc_hd__buf_16"}
 GATES = {"$_AND_": "and", "$_NAND_": "nand", "$_OR_": "or", "$_NOR_": "nor", "$_XOR_": "xor", "$_XNOR_": "xnor"}
 MODELS = """.model logic_event_input adc_bridge(in_low={0.45 * dvdd} in_high={0.55 * dvdd} rise_delay=1p fall_delay=1p)
 .model logic_event_output dac_bridge(out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n)
@@ -59,7 +58,7 @@ def convert(module):
             raise SystemExit(f"error: no event model for cell {kind}")
     lines.append(f"aoutputs [{' '.join(n for _, n in outputs)}] [{' '.join('drive_' + p for p, _ in outputs)}] logic_event_output")
     for port, _ in outputs:
-        lines.append(f"xbuffer_{port} drive_{port} VSS VSS DVDD DVDD {port} {DRIVERS.get(port, 'sky130_fd_sc_hd__buf_2')}")
+        lines.append(f"xbuffer_{port} drive_{port} VSS VSS DVDD DVDD {port} sky130_fd_sc_hd__buf_2")
     return lines
 
 

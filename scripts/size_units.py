@@ -18,7 +18,9 @@ DEVICE = "sky130_fd_pr__pfet_g5v0d10v5"
 BITS = 8
 C_YIELD = 3.2
 INL_TOTAL = 0.75
-INL_RANDOM = 0.40
+# 3-sigma random share of the INL that the drawn sub-device holds, with the kit's constant taken per device;
+# 0.40 LSB was this same area with the constant misread as a pair's, too small by the square root of 2
+INL_RANDOM = 0.5657
 LSB_CURRENT = 1e-3 / 256
 SUB_LSB = 4
 VOV_TARGET = 0.45
@@ -88,8 +90,9 @@ def characterise(pdk_root, sizes, workdir):
 
 
 def area_per_lsb(gm_over_id, mismatch, inl):
+    """Gate area per LSB for an INL of inl at C_YIELD; mismatch is the kit's constant of one device, not a pair."""
     sigma = (inl / INL_TOTAL) / (2 * C_YIELD * math.sqrt(2 ** BITS))
-    return (gm_over_id * mismatch) ** 2 / (2 * sigma ** 2)
+    return (gm_over_id * mismatch / sigma) ** 2
 
 
 def unit_error_bound(gm_over_id, mismatch, area):
@@ -137,11 +140,13 @@ def main():
 
     least = area_per_lsb(gm_over_id, mismatch, INL_TOTAL)
     chosen = area_per_lsb(gm_over_id, mismatch, INL_RANDOM)
-    print(f"matching constant = {mismatch * 1e3:.2f} mV um")
+    print(f"matching constant = {mismatch * 1e3:.2f} mV um, one device")
     print(f"gm/Id = {gm_over_id:.3f} 1/V at {SUB_LSB * LSB_CURRENT * 1e6:.4f} uA, Vov = {vov:.3f} V")
     print(f"least area = {least:.2f} um^2 per LSB ({INL_TOTAL} LSB INL, C = {C_YIELD})")
     print(f"chosen area = {chosen:.2f} um^2 per LSB ({INL_RANDOM} LSB random share)")
-    print(f"drawn area = {width * length / SUB_LSB:.2f} um^2 per LSB")
+    drawn = width * length / SUB_LSB
+    share = INL_TOTAL * math.sqrt(least / drawn)
+    print(f"drawn area = {drawn:.2f} um^2 per LSB, random share {share:.3f} LSB at C = {C_YIELD}")
     print(f"sub-device (4 LSB): W = {width:.2f} um, L = {length:.2f} um")
     sigma, points, bound = unit_error_bound(gm_over_id, mismatch, width * length / SUB_LSB)
     print(f"16-LSB unit from the mean of {THERMOMETER_UNITS}: sigma = {sigma:.4f} LSB")

@@ -15,8 +15,8 @@ PORT_ORDER = (
     + ["IRST", "SDO"]
 )
 
-# sdo leaves the block for 5 pF of pad or test logic; a buf_16 settles it within half a clock at ss_cold
-DRIVERS = {"SDO": "sky130_fd_sc_hd__buf_16"}
+# output ports that leave the block through a kit cell of their own; none since sdo_driver drives the pin
+DRIVERS = {}
 
 IDENTIFIER = r"\\\S+\s|[A-Za-z_][\w$]*(?:\s*\[\d+\])?"
 

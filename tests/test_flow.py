@@ -18,11 +18,13 @@ SLOW = "slack slow 2.9656 0.6403 20.4647 2.3091"
 FAST = "slack fast 4.2534 0.1930 22.0272 1.1683"
 
 
-def flow_folder(tmp_path, setup=2.9656, hold=0.193, drc=0, antenna=0):
+def flow_folder(tmp_path, setup=2.9656, hold=0.193, drc=0, antenna=0, slew=0, capacitance=0, fanout=0):
     logs = tmp_path / "logs" / flow.DESIGN
     logs.mkdir(parents=True)
     (logs / "6_report.json").write_text(json.dumps(
-        {"finish__timing__setup__ws": setup, "finish__timing__hold__ws": hold}))
+        {"finish__timing__setup__ws": setup, "finish__timing__hold__ws": hold,
+         "finish__timing__drv__max_slew": slew, "finish__timing__drv__max_cap": capacitance,
+         "finish__timing__drv__max_fanout": fanout}))
     (logs / "5_2_route.json").write_text(json.dumps(
         {"detailedroute__route__drc_errors": drc, "detailedroute__antenna__violating__nets": antenna}))
     return tmp_path
@@ -31,8 +33,8 @@ def flow_folder(tmp_path, setup=2.9656, hold=0.193, drc=0, antenna=0):
 def test_worst_of_both_corners_in_either_order(tmp_path):
     folder = flow_folder(tmp_path)
     for text in (f"{SLOW}\n{FAST}\n", f"noise\n{FAST}\n{SLOW}\n"):
-        setup, hold, violations, table = flow.figures(folder, text)
-        assert (setup, hold, violations) == (2.9656, 0.193, 0)
+        setup, hold, counts, table = flow.figures(folder, text)
+        assert (setup, hold, sum(counts.values())) == (2.9656, 0.193, 0)
         assert table["slow"]["latch_hold"] == 2.3091
         assert table["fast"]["latch_setup"] == 22.0272
 
@@ -43,9 +45,26 @@ def test_negative_slack_keeps_its_sign(tmp_path):
     assert hold == -0.25
 
 
-def test_routing_and_antenna_violations_add(tmp_path):
-    folder = flow_folder(tmp_path, drc=3, antenna=2)
-    assert flow.figures(folder, f"{SLOW}\n{FAST}\n")[2] == 5
+def test_every_kind_of_violation_counts(tmp_path):
+    folder = flow_folder(tmp_path, drc=3, antenna=2, slew=1, capacitance=7, fanout=4)
+    counts = flow.figures(folder, f"{SLOW}\n{FAST}\n")[2]
+    assert counts == {"drc": 3, "antenna": 2, "max_slew": 1, "max_capacitance": 7, "max_fanout": 4}
+
+
+@pytest.mark.parametrize("key", ["finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
+                                 "finish__timing__drv__max_fanout"])
+@pytest.mark.parametrize("value", [None, -1, 1.5, "1"])
+def test_missing_or_odd_electrical_counts_fail(tmp_path, key, value):
+    folder = flow_folder(tmp_path)
+    report = folder / "logs" / flow.DESIGN / "6_report.json"
+    data = json.loads(report.read_text())
+    if value is None:
+        del data[key]
+    else:
+        data[key] = value
+    report.write_text(json.dumps(data))
+    with pytest.raises(flow.FlowError):
+        flow.figures(folder, f"{SLOW}\n{FAST}\n")
 
 
 def test_report_and_corners_must_agree(tmp_path):

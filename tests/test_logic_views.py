@@ -9,8 +9,12 @@ def script(name):
     return module
 
 
-def test_both_logic_views_drive_sdo_through_one_kit_cell():
-    kit_cells = script("verilog_to_spice").DRIVERS
-    event_model = script("logic_to_xspice").DRIVERS
-    assert kit_cells == event_model
-    assert kit_cells["SDO"] == "sky130_fd_sc_hd__buf_16"
+def test_both_tops_drive_sdo_through_the_driver_alone():
+    assert script("verilog_to_spice").DRIVERS == {}
+    text = Path("cells", "mitcas.spice").read_text()
+    for top in ("mitcas", "mitcas_event"):
+        body = text.split(f".subckt {top} ", 1)[1].split(".ends", 1)[0]
+        logic = next(line for line in body.splitlines() if line.startswith("xlogic"))
+        assert logic.split()[-2] == "sdo_logic"
+        assert "xsdo DVDD VSS sdo_logic SDO sdo_driver" in body.splitlines()
+

@@ -25,3 +25,13 @@ netlists of the logic do, and marks the buffer and the sdo net dont_touch, so th
 then routes the block. Its final report keeps one max-slew violation on that pin at the slow corner (7.36 ns
 against 7.32 ns), which no kit cell removes. The datasheet's SDO edge and margin come from the transistor
 runs, not from this report.
+
+Later fix
+---------
+
+The flow's electrical rules now count in the logic_routed figure, so the one max-slew violation had to go at
+its cause: no kit cell drives 5 pF within its own slew limit at the slow corner. sdo now drives sdo_driver
+(cells/sdo_driver.spice), two inverters on DVDD sized for the pin, and the flow sees only the driver's input.
+flow/sdo_driver.tcl is gone, and the flow's final report has no max-slew, max-capacitance or max-fanout
+violation (``python3 scripts/flow.py --out build/flow --cores 2``, 2026-12-20). The sdo_delay row bounds the
+driver's delay into 5 pF at 5 ns; it reads 3.14 ns at ss_cold.
