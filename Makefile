@@ -29,14 +29,17 @@ layout: build/layout/unit_array.gds
 build/layout/unit_array.gds: layout/unit_array.py
 	$(PYTHON_EXE) layout/unit_array.py
 
-# the main job: a 20 MS/s sine through the whole DAC, logic included, at typical, and a plot of it;
-# the supply deck, which only the supply_current row needs, is left out, so signoff sim exits 1 on
-# that row and the sine row's verdict decides
+# the main job: a 20 MS/s sine through the whole DAC, logic included, at typical, and a plot of it; the supply
+# deck, which only the supply_current row needs, is left out, so signoff sim exits 1 on that row: the sine
+# row's verdict decides, and only the rows this run measures are printed
 run: build
-	rm -rf build/run
-	MITCAS_WAVE_SUPPLY=0 $(SIGNOFF) sim signoff/mitcas.toml wave --corner tt --out build/run -j 1 | tee build/run.log
-	grep -q "^row function_wave, met" build/run.log
-	$(PYTHON) scripts/plot_datasheet.py wave build/run/spec/wave/tt/wave.txt build/wave_tt.png --label "IOUTP, tt, 20 MS/s"
+	@rm -rf build/run
+	@echo "wave bench at tt, sine record alone; log in build/run.log"
+	@MITCAS_WAVE_SUPPLY=0 $(SIGNOFF) sim signoff/mitcas.toml wave --corner tt --out build/run -j 1 > build/run.log 2>&1 || true
+	@grep "^row " build/run.log | grep -v "^row supply_current," || true
+	@grep -q "^row function_wave, met" build/run.log || { tail -n 20 build/run.log; exit 1; }
+	@$(PYTHON) scripts/plot_datasheet.py wave build/run/spec/wave/tt/wave.txt build/wave_tt.png --label "IOUTP, tt, 20 MS/s" > /dev/null
+	@echo "plot of the sine record: build/wave_tt.png"
 
 test: build
 	$(PYTHON) -m pytest -q tests
