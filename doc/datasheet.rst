@@ -240,6 +240,37 @@ difference of their counts. What remains is a scale error of 0.086 % on that dif
 leakage, since each of them is off during the other's conversion, which is under 1 pA. The figure is the
 bench's ``tsum_leak_pa``, averaged over the first integration.
 
+Unit sizing
+-----------
+
+The unit sources are sized for INL from the kit's threshold mismatch constant of pfet_g5v0d10v5, taken as one
+device's, and gm/Id from a DC run of one sub-device, with a yield factor C of 3.2. ``python3
+scripts/size_units.py`` on 2026-12-20 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Matching constant, one device
+     - 12.00 mV um
+   * - gm/Id and overdrive at 15.625 uA
+     - 4.173 /V, 0.452 V
+   * - Least gate area for 0.75 LSB INL
+     - 26.29 um² per LSB
+   * - Drawn gate area
+     - 46.27 um² per LSB (sub-device W 28.92 um, L 6.40 um)
+   * - Random share of the INL at that area, 3.2 sigma
+     - 0.565 LSB
+   * - 16-LSB unit from the mean of 15, one sigma
+     - 0.0284 LSB
+   * - Worst of 15 units in 10 samples, 1 % risk (the unit_match bound)
+     - 0.113 LSB
+
+With the gradient residue (0.10 LSB) and the output impedance (0.05 LSB) of the INL budget, and a source drop
+that the layout's report puts under 0.001 LSB, the random share leaves 0.03 LSB of the 0.75 LSB row. The
+mismatch runs read 0.071 to 0.164 LSB of INL over ten samples.
+
 Dynamic performance
 -------------------
 
