@@ -10,7 +10,7 @@ rref iref 0 10meg
 cref iref 0 50p
 
 xbias avdd dvdd 0 iref master fcas iba ibv ibt vcm bias_gen
-xarray avdd master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
+xarray avdd 0 master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
 xacas avdd 0 master fcas iba acas acas acas_amp
 xvsb dvdd 0 ibv vsb vsb vsb_bias
 

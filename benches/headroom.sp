@@ -9,7 +9,7 @@ rref iref 0 10meg
 cref iref 0 50p
 
 xbias avdd dvdd 0 iref master fcas iba ibv ibt vcm bias_gen
-xarray avdd master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
+xarray avdd 0 master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
 xacas avdd 0 master fcas iba acas acas acas_amp
 
 * receiving diodes of the VSB bias and the integrator
@@ -86,26 +86,26 @@ xswitchn outn gaten switch switch sky130_fd_pr__pfet_01v8 w={2*weight} l=0.5 ad=
 .ends
 
 * units with fewer sub-devices repeat their first one
-xprobe0 avdd master fcas xarray.d1_0a xarray.d1_0b xarray.d1_0c xarray.d1_0d c0 acas xsw0.s gp gn ioutp ioutn stack_probe
-xprobe1 avdd master fcas xarray.d1_1a xarray.d1_1b xarray.d1_1c xarray.d1_1d c1 acas xsw1.s gp gn ioutp ioutn stack_probe
-xprobe2 avdd master fcas xarray.d1_2a xarray.d1_2b xarray.d1_2c xarray.d1_2d c2 acas xsw2.s gp gn ioutp ioutn stack_probe
-xprobe3 avdd master fcas xarray.d1_3a xarray.d1_3b xarray.d1_3c xarray.d1_3d c3 acas xsw3.s gp gn ioutp ioutn stack_probe
-xprobe4 avdd master fcas xarray.d1_4a xarray.d1_4b xarray.d1_4c xarray.d1_4d c4 acas xsw4.s gp gn ioutp ioutn stack_probe
-xprobe5 avdd master fcas xarray.d1_5a xarray.d1_5b xarray.d1_5c xarray.d1_5d c5 acas xsw5.s gp gn ioutp ioutn stack_probe
-xprobe6 avdd master fcas xarray.d1_6a xarray.d1_6b xarray.d1_6c xarray.d1_6d c6 acas xsw6.s gp gn ioutp ioutn stack_probe
-xprobe7 avdd master fcas xarray.d1_7a xarray.d1_7b xarray.d1_7c xarray.d1_7d c7 acas xsw7.s gp gn ioutp ioutn stack_probe
-xprobe8 avdd master fcas xarray.d1_8a xarray.d1_8b xarray.d1_8c xarray.d1_8d c8 acas xsw8.s gp gn ioutp ioutn stack_probe
-xprobe9 avdd master fcas xarray.d1_9a xarray.d1_9b xarray.d1_9c xarray.d1_9d c9 acas xsw9.s gp gn ioutp ioutn stack_probe
-xprobe10 avdd master fcas xarray.d1_10a xarray.d1_10b xarray.d1_10c xarray.d1_10d c10 acas xsw10.s gp gn ioutp ioutn stack_probe
-xprobe11 avdd master fcas xarray.d1_11a xarray.d1_11b xarray.d1_11c xarray.d1_11d c11 acas xsw11.s gp gn ioutp ioutn stack_probe
-xprobe12 avdd master fcas xarray.d1_12a xarray.d1_12b xarray.d1_12c xarray.d1_12d c12 acas xsw12.s gp gn ioutp ioutn stack_probe
-xprobe13 avdd master fcas xarray.d1_13a xarray.d1_13b xarray.d1_13c xarray.d1_13d c13 acas xsw13.s gp gn ioutp ioutn stack_probe
-xprobe14 avdd master fcas xarray.d1_14a xarray.d1_14b xarray.d1_14c xarray.d1_14d c14 acas xsw14.s gp gn ioutp ioutn stack_probe
-xprobe15 avdd master fcas xarray.d1_15a xarray.d1_15b xarray.d1_15a xarray.d1_15b c15 acas xsw15.s gp gn ioutp ioutn stack_probe weight=8
-xprobe16 avdd master fcas xarray.d1_16a xarray.d1_16a xarray.d1_16a xarray.d1_16a c16 acas xsw16.s gp gn ioutp ioutn stack_probe weight=4
-xprobe17 avdd master fcas xarray.d1_17a xarray.d1_17a xarray.d1_17a xarray.d1_17a c17 acas xsw17.s gp gn ioutp ioutn stack_probe weight=2 scale=0.5
-xprobe18 avdd master fcas xarray.d1_18a xarray.d1_18a xarray.d1_18a xarray.d1_18a c18 acas xsw18.s gp gn ioutp ioutn stack_probe weight=1 scale=0.25
-xprobe19 avdd master fcas xarray.d1_19a xarray.d1_19b xarray.d1_19c xarray.d1_19d c19 acas xsw19.s gon goff tmir 0 stack_probe
+xprobe0 avdd master fcas xarray.d1_0 xarray.d1_0 xarray.d1_0 xarray.d1_0 c0 acas xsw0.s gp gn ioutp ioutn stack_probe
+xprobe1 avdd master fcas xarray.d1_1 xarray.d1_1 xarray.d1_1 xarray.d1_1 c1 acas xsw1.s gp gn ioutp ioutn stack_probe
+xprobe2 avdd master fcas xarray.d1_2 xarray.d1_2 xarray.d1_2 xarray.d1_2 c2 acas xsw2.s gp gn ioutp ioutn stack_probe
+xprobe3 avdd master fcas xarray.d1_3 xarray.d1_3 xarray.d1_3 xarray.d1_3 c3 acas xsw3.s gp gn ioutp ioutn stack_probe
+xprobe4 avdd master fcas xarray.d1_4 xarray.d1_4 xarray.d1_4 xarray.d1_4 c4 acas xsw4.s gp gn ioutp ioutn stack_probe
+xprobe5 avdd master fcas xarray.d1_5 xarray.d1_5 xarray.d1_5 xarray.d1_5 c5 acas xsw5.s gp gn ioutp ioutn stack_probe
+xprobe6 avdd master fcas xarray.d1_6 xarray.d1_6 xarray.d1_6 xarray.d1_6 c6 acas xsw6.s gp gn ioutp ioutn stack_probe
+xprobe7 avdd master fcas xarray.d1_7 xarray.d1_7 xarray.d1_7 xarray.d1_7 c7 acas xsw7.s gp gn ioutp ioutn stack_probe
+xprobe8 avdd master fcas xarray.d1_8 xarray.d1_8 xarray.d1_8 xarray.d1_8 c8 acas xsw8.s gp gn ioutp ioutn stack_probe
+xprobe9 avdd master fcas xarray.d1_9 xarray.d1_9 xarray.d1_9 xarray.d1_9 c9 acas xsw9.s gp gn ioutp ioutn stack_probe
+xprobe10 avdd master fcas xarray.d1_10 xarray.d1_10 xarray.d1_10 xarray.d1_10 c10 acas xsw10.s gp gn ioutp ioutn stack_probe
+xprobe11 avdd master fcas xarray.d1_11 xarray.d1_11 xarray.d1_11 xarray.d1_11 c11 acas xsw11.s gp gn ioutp ioutn stack_probe
+xprobe12 avdd master fcas xarray.d1_12 xarray.d1_12 xarray.d1_12 xarray.d1_12 c12 acas xsw12.s gp gn ioutp ioutn stack_probe
+xprobe13 avdd master fcas xarray.d1_13 xarray.d1_13 xarray.d1_13 xarray.d1_13 c13 acas xsw13.s gp gn ioutp ioutn stack_probe
+xprobe14 avdd master fcas xarray.d1_14 xarray.d1_14 xarray.d1_14 xarray.d1_14 c14 acas xsw14.s gp gn ioutp ioutn stack_probe
+xprobe15 avdd master fcas xarray.d1_15 xarray.d1_15 xarray.d1_15 xarray.d1_15 c15 acas xsw15.s gp gn ioutp ioutn stack_probe weight=8
+xprobe16 avdd master fcas xarray.d1_16 xarray.d1_16 xarray.d1_16 xarray.d1_16 c16 acas xsw16.s gp gn ioutp ioutn stack_probe weight=4
+xprobe17 avdd master fcas xarray.d1_17 xarray.d1_17 xarray.d1_17 xarray.d1_17 c17 acas xsw17.s gp gn ioutp ioutn stack_probe weight=2 scale=0.5
+xprobe18 avdd master fcas xarray.d1_18 xarray.d1_18 xarray.d1_18 xarray.d1_18 c18 acas xsw18.s gp gn ioutp ioutn stack_probe weight=1 scale=0.25
+xprobe19 avdd master fcas xarray.d1_19 xarray.d1_19 xarray.d1_19 xarray.d1_19 c19 acas xsw19.s gon goff tmir 0 stack_probe
 
 .control
 set units = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 )
@@ -182,7 +182,7 @@ foreach supply 2.4 3.6
     let mp3_mv = least_mp3 * 1000
     let switch_mv = least_switch * 1000
     let fcas_v = v(fcas)
-    let mp1_drain_v = v(xarray.d1_0a)
+    let mp1_drain_v = v(xarray.d1_0)
     let mp3_source_v = v(c0)
     let acas_v = v(acas)
     let ioutp_ua = v(ioutp) / 500 * 1e6

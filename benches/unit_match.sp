@@ -14,7 +14,7 @@ rfcas fcas 0 10meg
 xmp1f first fcas avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10.5 l=6.4 ad=5.25 as=5.25 pd=22 ps=22
 xmp2f fcas fcas first first sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
 
-xarray avdd master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
+xarray avdd 0 master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
 
 * each C node held at the MP3 source voltage of the stack plan (1.4 V); the sources read the currents
 vc0 c0 0 1.4

@@ -6,7 +6,7 @@ xacas AVDD VSS master fcas iba ACAS ACASR acas_amp
 xvsb DVDD VSS ibv VSB VSBS vsb_bias
 
 * sources and first cascodes
-xarray AVDD master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
+xarray AVDD VSS master fcas c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 unit_array
 
 * drivers and switches, thermometer units 1 to 15
 xdriver0 DVDD vsb VSS CLK DATA0 TSEL0 gp0 gn0 gt0 unit_driver
