@@ -23,11 +23,16 @@ stimulus: $(STIMULUS)
 $(STIMULUS) &: scripts/stimulus.py model/stimulus.py
 	$(PYTHON) scripts/stimulus.py build/stimulus
 
-# the drawn unit array and its source-path report; klayout.db is in PYTHON_EXE
-layout: build/layout/unit_array.gds
+# the drawn unit array with its area and source-path report, then its extraction and each C and d1 net's
+# capacitance in it; klayout.db is in PYTHON_EXE
+layout: build/extracted/unit_array.spice
 
 build/layout/unit_array.gds: layout/unit_array.py
 	$(PYTHON_EXE) layout/unit_array.py
+
+build/extracted/unit_array.spice: build/layout/unit_array.gds cells/unit_array.spice
+	$(SIGNOFF) extract signoff/unit_array.toml unit_array
+	$(PYTHON_EXE) layout/unit_array.py --capacitance $@
 
 # the main job: a 20 MS/s sine through the whole DAC, logic included, at typical, and a plot of it;
 # the supply deck, which only the supply_current row needs, is left out, so signoff sim exits 1 on

@@ -190,7 +190,9 @@ def mp1_place(cell, layout, x, y, fraction, dummy, track_x):
 
     # a tap row below and a tap column beside: a 29 um finger is too tall for rows alone (LU.3);
     # the row stops at the drain's centre, clear of the next place's n-implant (nsdm.1)
-    s1, g1 = device(cell, layout, x + MP1_X, y, MP1_L, finger, 1)
+    # a narrower finger sits at the place's middle height, so its centroid is the place's
+    shift = snap((MP1_W - finger) / 2)
+    s1, g1 = device(cell, layout, x + MP1_X, y + shift, MP1_L, finger, 1)
     tap(cell, layout, x + TAP_COLUMN[0], s1[-1], y + TAP_BOTTOM[0], y + TAP_BOTTOM[1])
     tap_column(cell, layout, x + TAP_COLUMN[0], x + TAP_COLUMN[1], y + TAP_BOTTOM[0], full_top)
     source, drain = s1
@@ -208,7 +210,7 @@ def mp1_place(cell, layout, x, y, fraction, dummy, track_x):
         return pads
 
     for centre in g1:
-        rect(cell, layout, "met1", centre - 0.3, y + MASTER_BUS[0], centre + 0.3, y + STRAP[1])
+        rect(cell, layout, "met1", centre - 0.3, y + MASTER_BUS[0], centre + 0.3, y + shift + STRAP[1])
         via1(cell, layout, centre, y + sum(MASTER_BUS) / 2)
 
     # d1: the drain to this place's track
