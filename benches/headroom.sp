@@ -85,7 +85,7 @@ xswitchp outp gatep switch switch sky130_fd_pr__pfet_01v8 w={2*weight} l=0.5 ad=
 xswitchn outn gaten switch switch sky130_fd_pr__pfet_01v8 w={2*weight} l=0.5 ad={0.58*weight} as={0.58*weight} pd={4*weight+0.58} ps={4*weight+0.58}
 .ends
 
-* units with fewer sub-devices repeat their first one
+* every sub-device copy of a unit sits on its joined d1
 xprobe0 avdd master fcas xarray.d1_0 xarray.d1_0 xarray.d1_0 xarray.d1_0 c0 acas xsw0.s gp gn ioutp ioutn stack_probe
 xprobe1 avdd master fcas xarray.d1_1 xarray.d1_1 xarray.d1_1 xarray.d1_1 c1 acas xsw1.s gp gn ioutp ioutn stack_probe
 xprobe2 avdd master fcas xarray.d1_2 xarray.d1_2 xarray.d1_2 xarray.d1_2 c2 acas xsw2.s gp gn ioutp ioutn stack_probe
