@@ -653,7 +653,7 @@ def picture(layout):
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
     PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 900, 700)
+    view.save_image(str(PNG), 560, 880)
 
 
 def main():
