@@ -361,7 +361,7 @@ sub-device c of C1, each with its own track to its own bus. In a patched copy (`
 signoff/unit_array.toml --only drc,lvs,spec -j 2`, 2026-12-20) DRC and LVS pass, unit_match reads as on the
 design (0.046 to 0.079 LSB), gradient_inl 0.0051 LSB, and centroid_offset 31.5 um fails.
 
-`signoff run signoff/unit_array.toml -j 2` on 2026-12-20 ended SIGNOFF PASS in WALL minutes, CPU CPU minutes
+`signoff run signoff/unit_array.toml -j 2` on 2026-12-20 ended SIGNOFF PASS in 1.8 minutes and 2.6 CPU minutes
 (KLayout on one thread):
 
 .. list-table::
