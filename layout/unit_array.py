@@ -314,7 +314,7 @@ def draw():
     layout.dbu = 0.001
     top = layout.create_cell("unit_array")
     places = placement()
-    pads, tracks, gates = {}, [], {}
+    pads, tracks = {}, []
 
     # core: the MP1 places in the common well, a dummy column at each end
     for column in range(COLUMNS):
@@ -326,7 +326,6 @@ def draw():
             if entry:
                 pads[entry[:2]] = found
                 tracks.append((entry[0], track_x, y + sum(D1_JUMPER) / 2))
-                gates[entry[:2]] = (x + MP1_X + SD + MP1_L / 2, y + DIFF_Y + MP1_W * entry[2] / 2)
 
     height = (ROWS - 1) * SLOT_Y + DIFF_Y + MP1_W + 1.5
     right = (COLUMNS - 1) * SLOT_X + MP1_WELL_RIGHT
@@ -365,7 +364,7 @@ def draw():
     cells = {}
     wells = {}
     centre_x = (ring[0] + ring[2]) / 2
-    outer = {}
+    c_tracks = {}
     for side, units in (("top", TOP_ROW), ("bottom", BOTTOM_ROW)):
         start, sign = channels[side]
         base = start + sign * ((len(units) - 1) * BUS_PITCH + 0.35 + 0.3 + JOG + 0.2)
@@ -398,7 +397,7 @@ def draw():
             rect(top, layout, "met3", min(source_x, stub_x) - 0.2, jog - 0.2, max(source_x, stub_x) + 0.2, jog + 0.2)
             rect(top, layout, "met3", stub_x - 0.2, jog, stub_x + 0.2, target - sign * 0.35)
             rect(top, layout, "via3", stub_x - 0.1, target - 0.1, stub_x + 0.1, target + 0.1)
-            outer.setdefault(side, []).append((unit, snap(x) + c_x, fy(sum(C_STUB) / 2)))
+            c_tracks.setdefault(side, []).append((unit, snap(x) + c_x, fy(sum(C_STUB) / 2)))
             x += well_w + WELL_GAP
     row_top = max(w[1] + w[4] for w in wells.values() if w[2] > 0)
     row_bottom = min(w[1] - w[4] for w in wells.values() if w[2] < 0)
@@ -431,7 +430,7 @@ def draw():
     rect(top, layout, "hvi", *edge)
 
     # C: met3 from each MP2's drains straight out to the block's edge, pinned there
-    for side, found in outer.items():
+    for side, found in c_tracks.items():
         for unit, x, y in found:
             end = edge[3] if side == "top" else edge[1]
             low, high = (y - 0.3, end) if side == "top" else (end, y + 0.3)
@@ -449,8 +448,7 @@ def draw():
     GDS.parent.mkdir(parents=True, exist_ok=True)
     top.flatten(True)
     layout.write(str(GDS))
-    geometry = {"ring": ring, "edge": edge, "rows": (row_bottom, row_top), "wells": wells, "gates": gates,
-                "channels": channels}
+    geometry = {"ring": ring, "edge": edge, "rows": (row_bottom, row_top), "wells": wells}
     return layout, top, places, pads, plane, tab, geometry
 
 
