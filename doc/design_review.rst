@@ -6,6 +6,7 @@ specification and the plan (cases S), and again when the active second cascode c
 from a reviewer who read only the specification and the changed plan). Cases C come from a review of the
 plan's parts not yet built, and cases D from the review of the first circuit and from the crossed corners. Each
 case below held. The table gives the failing case, its severity, the fix, and the test or run that covers it.
+Cases E and L, from the review of the finished design, follow in a table of their own.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +165,75 @@ case below held. The table gives the failing case, its severity, the fix, and th
        0.1 V put the non-cascoded output sink at the edge of triode.
      - MP1's Vds set near 0.5 V by the FCAS replica, so FCAS sits near 0.54 V and ACAS at 0.25 V or more.
      - headroom at ss_cold, printing FCAS, MP1's drain, MP3's source and ACAS; stability at every corner
+
+Review of the finished design
+-----------------------------
+
+The finished design was read with its records: the circuits and their benches, the drawn array and its
+extraction, and the model, logic, measurement code and CI. Every locked row held. The cases are where a figure
+claimed more than it showed, where a margin was thinner than stated, and what the drawn array lacked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E2
+     - medium
+     - logic_routed counted routing and antenna errors only, while the routed logic kept a max-slew
+       violation on SDO's buf_16 into the rated 5 pF at the slow corner (7.36 against 7.32 ns). No kit cell
+       drives 5 pF within its own slew limit there.
+     - The flow's max-slew, max-capacitance and max-fanout counts are part of the logic_routed figure. SDO now
+       drives sdo_driver, two inverters in the analog top sized for the pin (n 10 um, p 32 um), so the logic
+       sees only its input; the constraint gives the driver 5 ns of the tester's half clock, which the
+       project's sdo_delay row holds (3.14 ns at ss_cold).
+     - logic_routed (0 violations of every kind in ``python3 scripts/flow.py``, 2026-12-20); sdo_delay at every
+       corner; tests/test_flow.py
+   * - E8
+     - low
+     - The sizing script applied a relation written for a pair's matching constant to the kit's constant of
+       one device, so the random share it printed (0.40 LSB) was too small by the square root of 2.
+     - The script takes the constant as one device's throughout and prints the share of the drawn area:
+       0.565 LSB at C = 3.2, with 26.29 um² per LSB the least area for the whole 0.75 LSB.
+     - ``python3 scripts/size_units.py`` on 2026-12-20, printed in the datasheet, section Unit sizing
+   * - L1
+     - high
+     - The drawn array was 110,900 um², 52 full-size dummy places taking 37 % and MP2's own wells 19 %.
+     - A 16 by 5 core of places with one dummy finger at each row's end and none across the centre, and one
+       MP2 a unit in one well on the unit's joined d1 (20 wells), which keeps case A1's fix: 52,054 um².
+     - the project's area row on signoff's unit_array.area_um2 (at most 55,000 um²); the layout script's
+       printout of what each part costs
+   * - L2
+     - high
+     - Extraction is capacitance only and unit_match is a DC point, so no check saw the common centroid: a
+       misplaced sub-device passed everything.
+     - scripts/array_geometry.py reads the GDS back, traces each MP1 gate to the C port its MP2 drives, and
+       gives each unit's centroid and the INL over 256 codes under a linear gradient of 1 %/mm and a quadratic
+       one of that slope at the edge, along x, y and both diagonals.
+     - the project's gradient_inl row (0.0033 LSB, at most 0.10) and centroid_offset row (0.0000 um, at most
+       1 um) in signoff/unit_array.toml; tests/test_array_geometry.py
+   * - L3
+     - medium
+     - The layout fault left a track floating, which any LVS catches, so it did not exercise the geometry.
+     - tests/faults/sub_devices_swapped.patch exchanges the places of a sub-device of C0 and one of C1, each
+       with its own track; DRC and LVS pass it. A swap of two places moves a unit's gradient error by at most
+       0.0074 LSB, so gradient_inl passes it too, and the centroid row is what refuses it.
+     - the array's fault, caught by centroid_offset (31.5 um)
+   * - L4
+     - medium
+     - The array had no p-tap, so its extraction left the substrate on 1 mohm to ground and no bench saw the
+       MP2 wells' capacitance to a substrate that moves.
+     - A p-tap ring on a new VSS port, tied to ground in every instance and bench; case D2 is closed by it.
+     - DRC, LVS and extraction of unit_array (substrate is VSS)
+   * - L5
+     - low
+     - The C nets differed by 28 % (164 to 210 fF for 16-LSB units), half of it coupling between C tracks at a
+       1.2 um pitch.
+     - With MP2 out of the places, each C net runs only from its MP2 to the channel and is drawn alike: 20.4 fF
+       for every 16-LSB unit. The long buses are now d1, the cascoded node, 199 to 233 fF, which no budget
+       reads; every bus runs the full width.
+     - the C and d1 net capacitances that ``make layout`` prints from the extraction
