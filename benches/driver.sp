@@ -98,7 +98,7 @@ meas tran word_arrives when v(xdriver.dheld)=$&half fall=1 td=220n
 let hold_margin_ps = (word_arrives - latch_closed) * 1e12
 print hold_margin_ps
 
-* crossing of the two gates, as a share of VSB: below one half, both switches are never off together
+* crossing of the two gates, as a share of VSB
 meas tran cross_first when v(gp)=v(gn) td=199n cross=1
 meas tran cross_second when v(gp)=v(gn) td=249n cross=1
 meas tran cross_first_level find v(gp) at=cross_first
@@ -106,11 +106,14 @@ meas tran cross_second_level find v(gp) at=cross_second
 let cross_share = max(cross_first_level, cross_second_level) / vsb_v
 print cross_share
 
-* least switch-node voltage through the edges, against its level before them
+* switch-node excursions through the edges, against its level before them: S dips while both switches
+* conduct, and rises with the rising gate's feedthrough and while neither conducts
 meas tran s_before avg v(xsw0.s) from=180n to=199n
 meas tran s_low min v(xsw0.s) from=199n to=300n
+meas tran s_high max v(xsw0.s) from=199n to=300n
 let s_dip_mv = (s_before - s_low) * 1000
-print s_dip_mv
+let s_rise_mv = (s_high - s_before) * 1000
+print s_dip_mv s_rise_mv
 
 * VSB current of one driver: charge per clock and peak, against the gate charge it must supply
 let vsb_current = i(vsense)

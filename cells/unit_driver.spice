@@ -40,14 +40,16 @@ xmxtna xt bitb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xmxtnb xt tselb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output inverters on vsb, swing 0 to vsb
-* n w = 4 um pulls a 150 fF switch gate down in 0.3 ns, faster than the p pulls its partner up,
-* so the outputs cross low and S never floats; p low-vt at its shortest bin, l = 0.35 um,
-* since it sees only |Vgs| = VSB (about 1.25 V at ss_cold)
-xmgnp gn xn vsb vsb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* n w = 4 um pulls a 150 fF switch gate down in 0.3 ns; the p is kept narrow (w = 1.65 um) so that the
+* falling gate turns its switch on before the rising gate turns the other off. With p w = 4 um the gates
+* crossed at half of VSB at ss_cold, when the latch's bit falls and the p and t paths start one inverter
+* ahead of the n path; both switches were off for a moment and S rose 99 mV. p low-vt at its shortest
+* length, l = 0.35 um, since it sees only |Vgs| = VSB (about 1.27 V at ss_cold)
+xmgnp gn xn vsb vsb sky130_fd_pr__pfet_01v8_lvt w=1.65 l=0.35 ad=0.48 as=0.48 pd=3.88 ps=3.88
 xmgnn gn xn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgpp gp xp vsb vsb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgpp gp xp vsb vsb sky130_fd_pr__pfet_01v8_lvt w=1.65 l=0.35 ad=0.48 as=0.48 pd=3.88 ps=3.88
 xmgpn gp xp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgtp gt xt vsb vsb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgtp gt xt vsb vsb sky130_fd_pr__pfet_01v8_lvt w=1.65 l=0.35 ad=0.48 as=0.48 pd=3.88 ps=3.88
 xmgtn gt xt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends unit_driver
