@@ -80,7 +80,7 @@ xmp2a cascode gfcas drain_a drain_a sky130_fd_pr__pfet_g5v0d10v5 w={40*scale} l=
 xmp2b cascode gfcas drain_b drain_b sky130_fd_pr__pfet_g5v0d10v5 w={40*scale} l=2 ad={20*scale} as={20*scale} pd={80*scale+1} ps={80*scale+1}
 xmp2c cascode gfcas drain_c drain_c sky130_fd_pr__pfet_g5v0d10v5 w={40*scale} l=2 ad={20*scale} as={20*scale} pd={80*scale+1} ps={80*scale+1}
 xmp2d cascode gfcas drain_d drain_d sky130_fd_pr__pfet_g5v0d10v5 w={40*scale} l=2 ad={20*scale} as={20*scale} pd={80*scale+1} ps={80*scale+1}
-xmp3 switch gacas cascode cascode sky130_fd_pr__pfet_g5v0d10v5 w={6*weight} l=1 ad={3*weight} as={3*weight} pd={12*weight+1} ps={12*weight+1}
+xmp3 switch gacas cascode cascode sky130_fd_pr__pfet_g5v0d10v5 w={12*weight} l=1 ad={6*weight} as={6*weight} pd={24*weight+1} ps={24*weight+1}
 xswitchp outp gatep switch switch sky130_fd_pr__pfet_01v8 w={2*weight} l=0.5 ad={0.58*weight} as={0.58*weight} pd={4*weight+0.58} ps={4*weight+0.58}
 xswitchn outn gaten switch switch sky130_fd_pr__pfet_01v8 w={2*weight} l=0.5 ad={0.58*weight} as={0.58*weight} pd={4*weight+0.58} ps={4*weight+0.58}
 .ends

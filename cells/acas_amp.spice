@@ -3,7 +3,8 @@
 * replica unit, one quadrant sub-device of a thermometer unit (15.6 uA)
 xmp1r d1r MASTER AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 w=28.92 l=6.4 ad=14.46 as=14.46 pd=58.84 ps=58.84
 xmp2r d2r FCAS d1r d1r sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
-xmp3r sr ACASR d2r d2r sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=12 as=12 pd=49 ps=49
+* MP3r at the units' MP3 density, W 12 um per LSB
+xmp3r sr ACASR d2r d2r sky130_fd_pr__pfet_g5v0d10v5 w=48 l=1 ad=24 as=24 pd=97 ps=97
 
 * on-switch replica, W 9 um for 17.6 uA at the units' current density
 xswitchr VSS VSS sr sr sky130_fd_pr__pfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=19.16 ps=19.16
