@@ -41,10 +41,32 @@ csdo sdo 0 5p
 set wr_singlescale
 * ngspice cuts trtol to 1 for the whole circuit once a gate model is in it; keep its default
 set xtrtol=7
-save v(ioutp) v(clk)
+save v(ioutp) v(clk) v(dvdd) v(xdut.xcore.vsb)
 run
 rusage all
 wrdata settle.txt v(ioutp) v(clk)
+
+* VSB's droop at the full-scale rise, against its level before it
+meas tran logic_v avg v(dvdd) from=20n to=45n
+let half = logic_v / 2
+meas tran rise_edge when v(clk)=$&half rise=1 td=290n
+meas tran vsb_before avg v(xdut.xcore.vsb) from=250n to=295n
+meas tran vsb_least min v(xdut.xcore.vsb) from=295n to=400n
+let vsb_droop_mv = (vsb_before - vsb_least) * 1000
+print vsb_droop_mv
+
+* tail of the full-scale rise, against the output at the end of its hold, 350 to 370 ns after the edge
+let lsb_volts = 3.90625e-6 * 500
+let early = rise_edge + 60n
+let late = rise_edge + 200n
+let held = rise_edge + 370n
+let held_start = rise_edge + 350n
+meas tran ioutp_early find v(ioutp) at=$&early
+meas tran ioutp_late find v(ioutp) at=$&late
+meas tran ioutp_held avg v(ioutp) from=$&held_start to=$&held
+let tail_60ns_lsb = (ioutp_early - ioutp_held) / lsb_volts
+let tail_200ns_lsb = (ioutp_late - ioutp_held) / lsb_volts
+print tail_60ns_lsb tail_200ns_lsb
 .endc
 
 .end

@@ -20,5 +20,6 @@ Fix
 ---
 
 nfet_01v8_lvt input pair, pfet_01v8_lvt loads and a pass device built of four copies of the load diode. The
-replica switch was made narrower than its current share, so VSB sits 30 to 60 mV above the on-switch source and
-the droop under driver load still leaves every off switch at Vgs of zero or above.
+replica switch was made narrower than its current share, so VSB sits 20 to 80 mV above the on-switch source
+(ss_cold to ff_hot). At ss_cold the droop of a full-scale edge takes most of that, so an off switch's Vgs can
+fall to about zero there (see the note "VSB droop and the output's tail after a full-scale step").
