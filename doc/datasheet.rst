@@ -84,8 +84,11 @@ Switch drive
 Each unit's driver retimes its bit in a latch on DVDD and drives the switch gates through inverters whose supply
 is VSB, so the gates swing between ground and VSB. These inverters are the level shift. VSB lies below DVDD at
 every corner, so an input at DVDD holds the inverter's p device off with DVDD - VSB of reverse gate drive, and an
-input at ground turns it on with VSB of drive. The n device pulls down harder than the p device pulls up, so the
-two gates of a unit cross in the lower half of VSB, at half of it at ss_cold, the slowest case.
+input at ground turns it on with VSB of drive. The inverter's n device is 2.4 times as wide as its p device, so
+a falling gate turns its switch on before the rising gate turns the other off, and the two gates of a unit cross
+low, at 0.11 of VSB at ss_cold, the slowest case. The switch source S then moves only by the rising gate's
+feedthrough. The project's switch_node_rise row holds that rise to 50 mV at every corner, since a moment with
+both switches off raises it by about 100 mV.
 
 .. list-table::
    :header-rows: 1
@@ -95,32 +98,66 @@ two gates of a unit cross in the lower half of VSB, at half of it at ss_cold, th
      - ss_cold
      - ff_hot
    * - VSB
-     - 1.190 V
-     - 1.272 V
+     - 1.191 V
+     - 1.275 V
      - 1.046 V
    * - Reverse gate drive of the off p device, DVDD - VSB
-     - 611 mV
-     - 328 mV
+     - 609 mV
+     - 325 mV
      - 904 mV
    * - Clock edge to the slowest gate at 90 % of VSB
-     - 0.75 ns
-     - 1.21 ns
-     - 0.76 ns
+     - 1.16 ns
+     - 1.69 ns
+     - 1.20 ns
    * - Gate crossing, share of VSB (worst edge)
-     - 0.02
-     - 0.50
-     - 0.07
+     - 0.006
+     - 0.11
+     - 0.03
+   * - Rise of S above its level before the edge
+     - 22.2 mV
+     - 24.8 mV
+     - 23.5 mV
    * - Charge from VSB, one switch-on and one switch-off
-     - 137 fC
-     - 136 fC
-     - 107 fC
+     - 130 fC
+     - 142 fC
+     - 105 fC
    * - Hold margin of the latch, word launched on the falling edge
      - 658 ps
-     - 1,224 ps
+     - 1,223 ps
      - 701 ps
 
-The charge drawn from VSB for a pair of edges, gate charge and crowbar current together, is at most 137 fC, so a
-unit toggling every clock at 20 MHz draws at most 1.4 uA from VSB. Figures from the CI run of 2026-12-20 (the driver bench).
+The charge drawn from VSB for a pair of edges, gate charge and crowbar current together, is at most 142 fC, so a
+unit toggling every clock at 20 MHz draws at most 1.4 uA from VSB. VSB sits 22 mV (ss_cold) to 82 mV (ff_hot)
+above the on switch's source, so an off switch's gate is at or slightly above its source.
+
+On a full-scale step the 19 data units switch together and draw about 1.1 pC from VSB within a nanosecond. VSB
+is held by 20 pF of MIM capacitance and about 40 pF of MOS capacitance beneath it, and its loop crosses unity
+near 1.7 MHz, so VSB drops by up to 19 mV and recovers with a time constant near 95 ns. IOUTP moves against
+VSB by about 10 mV per volt (ss_cold), so it carries a small tail after the step, well inside the settling band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (settle bench, full-scale rise)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VSB droop at the edge
+     - 17.2 mV
+     - 19.1 mV
+     - 15.9 mV
+   * - IOUTP above its final value, 60 ns after the edge
+     - 0.034 LSB
+     - 0.052 LSB
+     - 0.032 LSB
+   * - IOUTP above its final value, 200 ns after the edge
+     - 0.0085 LSB
+     - 0.0116 LSB
+     - 0.0061 LSB
+
+The driver figures are from ``signoff sim signoff/mitcas.toml driver --corner tt,ss_cold,ff_hot -j 2`` and the
+settle figures from ``signoff sim signoff/mitcas.toml settle --corner tt,ss_cold,ff_hot -j 2``, both with the
+array extracted, on 2026-12-20.
 
 Test mode and the tester's procedure
 ------------------------------------
@@ -216,9 +253,9 @@ Leakage into the test sum
 -------------------------
 
 A unit steered to IOUTN holds its test switch off with a gate-source voltage of only VSB less the switch
-source, 30 to 60 mV, so the 14 unselected units' test switches leak into TSUM during a conversion. At ff_hot
-they leak 3.35 nA, nearly all of it through their drain junctions (each channel carries about 0.2 pA),
-and at tt about 11 pA. The leakage adds to the selected unit's current during integration and to the
+source, 22 to 82 mV (ss_cold to ff_hot), so the 14 unselected units' test switches leak into TSUM during a
+conversion. At ff_hot they leak 3.35 nA, nearly all of it through their drain junctions (each channel carries
+about 0.2 pA), and at tt about 11 pA. The leakage adds to the selected unit's current during integration and to the
 1-LSB unit's current during de-integration. The part common to the two conversions of a pair cancels in the
 difference of their counts. What remains is a scale error of 0.086 % on that difference at ff_hot
 (under 1e-4 LSB on a difference of 0.1 LSB) and the difference between the two selected units' own switch
