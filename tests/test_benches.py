@@ -67,3 +67,18 @@ def test_test_read_stop_follows_the_frame_timing():
     period, clocks, margin = re.search(r"let read_watch = (\S+) \* \((\d+) \+ count_large \+ (\d+)\)", text).groups()
     assert float(period) * (int(clocks) + 60 + int(margin)) == pytest.approx(stimulus.read_watch(60), abs=1e-12)
     assert re.search(r"(?m)^stop when time > \$read_watch when v\(xdut\.irst\) > ", text)
+
+
+def test_settle_tail_windows_follow_the_stimulus():
+    text = deck("settle")
+    codes = stimulus.step_codes()
+    edges = stimulus.output_edges(len(codes))
+    rise, fall = edges[codes.index(255)], edges[codes.index(0)]
+    found = re.search(r"(?m)^meas tran rise_edge when v\(clk\)=\$&half rise=1 td=(\d+)n$", text)
+    assert found, "the settle deck finds no full-scale rise"
+    after = float(found[1]) * 1e-9
+    assert rise - stimulus.PERIOD / 4 < after < rise
+    before = re.search(r"(?m)^meas tran vsb_before avg \S+ from=(\d+)n to=(\d+)n$", text)
+    assert float(before[2]) * 1e-9 < rise
+    held = float(re.search(r"(?m)^let held = rise_edge \+ (\d+)n$", text)[1]) * 1e-9
+    assert rise + held < fall - stimulus.PERIOD / 2
