@@ -135,14 +135,15 @@ Cases E and L, from the review of the finished design, follow in a table of thei
      - low
      - The driver has no level shifter between its DVDD logic and the switch gates on VSB.
      - None needed: the VSB inverters are the level shift, since VSB lies below DVDD at every corner. Their
-       p devices are held off by 328 mV or more of reverse gate drive, and the gates cross at half of VSB or below.
+       p devices are held off by 325 mV or more of reverse gate drive. The gates crossed at half of VSB at
+       ss_cold until case E6 lowered the crossing to 0.11 of VSB.
      - driver at every corner (figures in the datasheet, section Switch drive)
    * - D2
      - low
      - The drawn array holds no p-tap and has no ground port, so its extraction leaves the substrate under it
        as a node of its own (untied_substrate, about 7.6 pF, mostly to AVDD) that no bench ties to VSS.
-     - None in the block: it holds no NMOS, the kit's rules ask for no p-tap there, and the level above ties the
-       substrate. A VSS port and a p-tap ring would change the block's ports and need a review first.
+     - None in the block at first, since it holds no NMOS and the kit's rules ask for no p-tap there. Case L4
+       later gave the array a p-tap ring on a VSS port.
      - LVS and extraction of unit_array in its own configuration and in the models configuration
    * - D3
      - medium
@@ -182,6 +183,21 @@ claimed more than it showed, where a margin was thinner than stated, and what th
      - Failing case
      - Fix
      - Covered by
+   * - E4
+     - medium
+     - headroom_fast was judged on nominal devices. With mismatch at ff_hot and AVDD 2.4 V, MP3's least margin
+       fell to 84 to 87 mV in some samples, common to every unit: the active cascode's loop offset.
+     - MP3 and the amplifier's replica MP3r are twice as wide (W 12 um per LSB), so the same offset costs less
+       margin. MP3 keeps 126.3 to 173.5 mV and MP2 183.2 to 229.8 mV over ten samples.
+     - the project's headroom_fast row at ff_hot over ten mismatch samples
+   * - E6
+     - low
+     - At ss_cold the VSB inverters crossed at half of VSB, so both switches of a toggling unit were off for a
+       moment and S rose 99 mV; three statements said that S never floats.
+     - The output inverters' p devices are narrowed to W 1.65 um against the n devices' 4 um, so a falling gate
+       turns its switch on before the other turns off: the crossing is 0.11 of VSB at ss_cold and S rises 22 to
+       26 mV. The statements are corrected.
+     - driver at every corner, with the project's switch_node_rise row (at most 50 mV)
    * - E2
      - medium
      - logic_routed counted routing and antenna errors only, while the routed logic kept a max-slew
