@@ -8,25 +8,28 @@ class BadInput(ValueError):
     pass
 
 
-def read_table(path, columns):
-    """Rows of `columns` numbers each, from a whitespace-separated text file (ngspice's wrdata)."""
+def read_table(path, columns, trailing=False):
+    """Rows of `columns` numbers each, from a whitespace-separated text file (ngspice's wrdata).
+
+    With trailing, every row may carry the same number of further columns, which are read and dropped."""
     path = Path(path)
     if not path.is_file():
         raise BadInput(f"{path}: no such file")
-    rows = []
+    rows, width = [], None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
-        if len(words) != columns:
-            raise BadInput(f"{path}:{number}: {len(words)} fields, expected {columns}")
+        width = width or (len(words) if trailing and len(words) > columns else columns)
+        if len(words) != width:
+            raise BadInput(f"{path}:{number}: {len(words)} fields, expected {width}")
         try:
             values = [float(word) for word in words]
         except ValueError:
             raise BadInput(f"{path}:{number}: not a number in {line.strip()!r}") from None
         if not all(map(math.isfinite, values)):
             raise BadInput(f"{path}:{number}: not finite")
-        rows.append(values)
+        rows.append(values[:columns])
     if not rows:
         raise BadInput(f"{path}: empty")
     return np.array(rows)
@@ -35,8 +38,8 @@ def read_table(path, columns):
 def transfer(path, codes=256):
     """Output current for each code, from rows of (code, current); every code once, in order."""
     table = read_table(path, 2)
-    if len(table) != codes or not np.array_equal(np.rint(table[:, 0]), np.arange(codes)):
-        raise BadInput(f"{path}: expected codes 0 to {codes - 1} in order, found {len(table)} rows")
+    if len(table) != codes or not np.array_equal(table[:, 0], np.arange(codes)):
+        raise BadInput(f"{path}: expected whole codes 0 to {codes - 1} in order, found {len(table)} rows")
     return table[:, 1]
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import linearity
-from model.measure import BadInput, count_difference_lsb, endpoint_errors, line_errors, transfer, worst_linearity
+from model.measure import BadInput, count_difference_lsb, endpoint_errors, line_errors, read_table, transfer, worst_linearity
 
 CASES = "tests/cases"
 LSB = 3.90625e-6
@@ -59,7 +59,8 @@ def test_linearity_command_prints_both_figures(tmp_path, capsys):
     assert float(printed["dnl_lsb"]) == pytest.approx(np.max(np.abs(dnl)), abs=1e-5)
 
 
-@pytest.mark.parametrize("name", ["transfer_garbled.txt", "transfer_short.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("name", ["transfer_garbled.txt", "transfer_short.txt", "transfer_fractional.txt",
+                                  "no_such_file.txt"])
 def test_bad_transfer_fails(name):
     with pytest.raises(BadInput):
         transfer(f"{CASES}/{name}")
@@ -108,3 +109,18 @@ def test_staircase_record_gives_both_curves(tmp_path, capsys):
     inl, dnl = endpoint_errors(values)
     assert float(printed["inl_lsb"]) == pytest.approx(np.max(np.abs(inl)), abs=1e-4)
     assert float(printed["dnl_lsb"]) == pytest.approx(np.max(np.abs(dnl)), abs=1e-4)
+
+
+def test_table_with_trailing_columns_keeps_the_first(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("0 1 2 3 4 5\n1 2 3 4 5 6\n")
+    assert read_table(path, 4, trailing=True).tolist() == [[0, 1, 2, 3], [1, 2, 3, 4]]
+    with pytest.raises(BadInput):
+        read_table(path, 4)
+
+
+def test_table_whose_rows_change_width_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("0 1 2 3 4 5\n1 2 3 4 5\n")
+    with pytest.raises(BadInput):
+        read_table(path, 4, trailing=True)
