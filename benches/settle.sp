@@ -41,10 +41,10 @@ csdo sdo 0 5p
 set wr_singlescale
 * ngspice cuts trtol to 1 for the whole circuit once a gate model is in it; keep its default
 set xtrtol=7
-save v(ioutp) v(clk)
+save v(ioutp) v(clk) v(ioutn)
 run
 rusage all
-wrdata settle.txt v(ioutp) v(clk)
+wrdata settle.txt v(ioutp) v(clk) v(ioutn)
 .endc
 
 .end

@@ -6,6 +6,7 @@ import numpy as np
 from . import stimulus
 from .measure import BadInput, line_errors, read_table
 
+STEP_SHARE = 0.9
 
 def window_means(time, value, windows):
     """Mean of a waveform over each (start, stop) window, by the trapezoid rule on its own points."""
@@ -50,7 +51,7 @@ def settle_time(time, value, start, stop, band):
     inside = (time >= start) & (time <= stop)
     outside = np.nonzero(np.abs(value[inside] - final) > band)[0]
     if not len(outside):
-        return 0.0
+        raise BadInput(f"the output is within its band from {start * 1e9:.1f} ns on: no step to settle")
     last = outside[-1]
     times, distance = time[inside], np.abs(value[inside] - final)
     if last + 1 >= len(times):
@@ -61,32 +62,49 @@ def settle_time(time, value, start, stop, band):
     return times[last] + share * (times[last + 1] - times[last]) - start
 
 
-def step_settling(time, output, clock, codes, clock_level):
-    """Worst settling time over every code change, from the clock edge that passes it to the unit latches."""
-    edges = stimulus.output_edges(len(codes))
+def output_settling(time, value, clock, codes, clock_level):
+    """Worst settling time of one output over every code change, from the clock edge that passes it to the unit
+    latches. codes holds the warm-up code, then one code a clock from the record's first output edge.
+
+    Each change must move the output by its code change to within STEP_SHARE, from the level before its clock
+    edge to the level at the end of its hold, so a record that does not move, or moves too little, fails."""
+    edges = stimulus.output_edges(len(codes) - 1)
+    end = stimulus.sample_windows(len(codes) - 1)[1][-1]
     worst = 0.0
     for k in range(1, len(codes)):
         if codes[k] == codes[k - 1]:
             continue
         later = [j for j in range(k + 1, len(codes)) if codes[j] != codes[k]]
-        stop = edges[later[0]] if later else stimulus.sample_windows(len(codes))[1][-1]
-        start = rising_crossing(time, clock, clock_level, edges[k] - stimulus.PERIOD / 4)
-        worst = max(worst, settle_time(time, output, start, stop, 0.5 * stimulus.LSB_VOLTS))
+        stop = edges[later[0] - 1] if later else end
+        start = rising_crossing(time, clock, clock_level, edges[k - 1] - stimulus.PERIOD / 4)
+        before, after = window_means(time, value, (np.array([start - 10e-9, stop - 5e-9]), np.array([start - 1e-9, stop])))
+        expected = (codes[k] - codes[k - 1]) * stimulus.LSB_VOLTS
+        if abs((after - before) / expected - 1) > 1 - STEP_SHARE:
+            raise BadInput(f"the step from code {codes[k - 1]} to {codes[k]} at {start * 1e9:.1f} ns moved "
+                           f"{(after - before) * 1e3:.2f} mV, expected {expected * 1e3:.2f} mV")
+        worst = max(worst, settle_time(time, value, start, stop, 0.5 * stimulus.LSB_VOLTS))
     return worst
 
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m model.dynamic")
     parser.add_argument("record", choices=["ramp", "wave", "settle", "supply"])
-    parser.add_argument("file", help="wrdata output with one time column: time and output voltage (ramp, wave), then clock "
-                                     "voltage (settle); or time, AVDD and DVDD source currents (supply)")
+    parser.add_argument("file", help="wrdata output with one time column: time and output voltage (ramp, wave); time, "
+                                     "IOUTP, clock and IOUTN voltages, then any further columns (settle); or time, AVDD "
+                                     "and DVDD source currents (supply)")
     parser.add_argument("--dvdd", type=float, default=1.8, help="logic supply; the clock is read at half of it")
     args = parser.parse_args(argv)
     try:
         if args.record == "settle":
-            table = read_table(args.file, 3)
-            codes = stimulus.step_codes()
-            print(f"settle_ns = {step_settling(table[:, 0], table[:, 1], table[:, 2], codes, args.dvdd / 2) * 1e9:.4f}")
+            table = read_table(args.file, 4, trailing=True)
+            step = stimulus.step_codes()
+            codes = stimulus.pattern(step)[stimulus.WARMUP - 1:stimulus.WARMUP + len(step)]
+            time, clock, level = table[:, 0], table[:, 2], args.dvdd / 2
+            positive = output_settling(time, table[:, 1], clock, codes, level)
+            negative = output_settling(time, table[:, 3], clock, [255 - code for code in codes], level)
+            print(f"settle_ns = {max(positive, negative) * 1e9:.4f}")
+            print(f"settle_ioutp_ns = {positive * 1e9:.4f}")
+            print(f"settle_ioutn_ns = {negative * 1e9:.4f}")
         elif args.record == "ramp":
             table = read_table(args.file, 2)
             print(f"max_err_lsb = {record_error(table[:, 0], table[:, 1], stimulus.ramp_codes()):.5f}")

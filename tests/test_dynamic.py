@@ -45,27 +45,93 @@ def test_slow_output_reads_short():
     assert dynamic.record_error(time, value, codes) > 0.3
 
 
-def test_settling_of_a_first_order_step():
-    codes = stimulus.step_codes()
-    time, value = staircase(codes)
+def step_record(codes, rise, fall, step=0.1e-9):
+    """An output that moves to each code from its output edge with one time constant rising and another falling;
+    codes holds the warm-up code first."""
+    edges = stimulus.output_edges(len(codes) - 1)
+    time = np.arange(0, stimulus.stop_time(len(codes) - 1), step)
+    value = np.full_like(time, float(codes[0]))
+    for k, start in enumerate(edges, 1):
+        if codes[k] == codes[k - 1]:
+            continue
+        later = time >= start
+        tau = rise if codes[k] > codes[k - 1] else fall
+        value[later] = codes[k] + (value[later][0] - codes[k]) * np.exp(-(time[later] - start) / tau)
     clock = np.zeros_like(time)
-    for start in stimulus.output_edges(len(codes)):
+    for start in edges:
         clock[(time >= start) & (time < start + stimulus.PERIOD / 2)] = 1.8
-    settled = dynamic.step_settling(time, value, clock, codes, 0.9)
+    return time, value * stimulus.LSB_VOLTS, clock
+
+
+def step_codes():
+    return [0] + stimulus.step_codes()
+
+
+def settle_file(path, positive, negative, extra=0):
+    """A settle record: time, IOUTP, clock, IOUTN, then extra columns."""
+    time, ioutp, clock = step_record(step_codes(), *positive, step=0.25e-9)
+    _, ioutn, _ = step_record([255 - code for code in step_codes()], *negative, step=0.25e-9)
+    columns = [time, ioutp, clock, ioutn] + [np.ones_like(time)] * extra
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def test_settling_of_a_first_order_step():
+    time, value, clock = step_record(step_codes(), TAU, TAU)
+    settled = dynamic.output_settling(time, value, clock, step_codes(), 0.9)
     assert settled == pytest.approx(TAU * np.log(255 / 0.5), abs=0.2e-9)
 
 
 def test_twice_the_time_constant_doubles_the_settling():
-    codes = stimulus.step_codes()
-    clock_edges = stimulus.output_edges(len(codes))
     results = []
     for tau in (TAU, 2 * TAU):
-        time, value = staircase(codes, tau=tau)
-        clock = np.zeros_like(time)
-        for start in clock_edges:
-            clock[(time >= start) & (time < start + stimulus.PERIOD / 2)] = 1.8
-        results.append(dynamic.step_settling(time, value, clock, codes, 0.9))
+        time, value, clock = step_record(step_codes(), tau, tau)
+        results.append(dynamic.output_settling(time, value, clock, step_codes(), 0.9))
     assert results[1] == pytest.approx(2 * results[0], rel=0.03)
+
+
+@pytest.mark.parametrize("slow", ["ioutp rise", "ioutp fall", "ioutn rise", "ioutn fall"])
+def test_the_slowest_edge_of_either_output_is_reported(tmp_path, capsys, slow):
+    taus = {name: TAU for name in ("ioutp rise", "ioutp fall", "ioutn rise", "ioutn fall")}
+    taus[slow] = 1.5 * TAU
+    path = settle_file(tmp_path / "settle.txt", (taus["ioutp rise"], taus["ioutp fall"]),
+                       (taus["ioutn rise"], taus["ioutn fall"]), extra=2)
+    assert dynamic.main(["settle", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_ns"]) == pytest.approx(1.5 * TAU * np.log(255 / 0.5) * 1e9, abs=0.2)
+    output = slow.split()[0]
+    other = "ioutn" if output == "ioutp" else "ioutp"
+    assert float(printed[f"settle_{output}_ns"]) == float(printed["settle_ns"])
+    assert float(printed[f"settle_{other}_ns"]) == pytest.approx(TAU * np.log(255 / 0.5) * 1e9, abs=0.2)
+
+
+def test_flat_record_fails(tmp_path, capsys):
+    time, _, clock = step_record(step_codes(), TAU, TAU, step=0.25e-9)
+    path = tmp_path / "settle.txt"
+    np.savetxt(path, np.column_stack([time, np.zeros_like(time), clock, np.zeros_like(time)]))
+    assert dynamic.main(["settle", str(path)]) == 1
+    assert "error:" in capsys.readouterr().out
+
+
+def test_small_step_fails():
+    codes = [0] + [32] * 8 + [0] * 8
+    time, value, clock = step_record(codes, TAU, TAU)
+    with pytest.raises(BadInput, match="moved"):
+        dynamic.output_settling(time, value, clock, step_codes(), 0.9)
+
+
+def test_output_that_moves_before_its_edge_fails():
+    codes = step_codes()
+    time, value, clock = step_record(codes, TAU, TAU)
+    early = np.roll(value, int(round(2e-9 / 0.1e-9)) * -1)
+    with pytest.raises(BadInput):
+        dynamic.output_settling(time, early, clock, codes, 0.9)
+
+
+def test_settle_record_of_the_wrong_width_fails(tmp_path):
+    path = tmp_path / "settle.txt"
+    np.savetxt(path, np.zeros((10, 3)))
+    assert dynamic.main(["settle", str(path)]) == 1
 
 
 def test_record_cut_short_fails():
@@ -116,6 +182,12 @@ def test_supply_window_is_one_whole_cycle_of_changes():
     changes = sorted((codes[k - 1], codes[k]) for k in inside)
     cycle = codes[2:]
     assert changes == sorted((cycle[k - 1], cycle[k]) for k in range(len(cycle)))
+
+
+def test_output_within_its_band_throughout_fails():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    with pytest.raises(BadInput):
+        dynamic.settle_time(time, np.full_like(time, 0.2), 0.0, time[-1], 0.5 * stimulus.LSB_VOLTS)
 
 
 def test_settling_reads_between_the_simulators_points():
