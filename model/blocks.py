@@ -3,40 +3,28 @@ import math
 import numpy as np
 
 from . import stimulus
-from .dac import WEIGHTS, Output, Settling
+from .dac import WEIGHTS, Output, Settling, Tail
 from .dynamic import rising_crossing, window_means
 from .measure import BadInput
 
 BEFORE = (22.5e-9, 14.5e-9)
 AFTER = (60e-9, 80e-9)
 GLITCH_START = stimulus.SETUP
+TAIL_START = 10e-9
+TAIL_SLOW = np.geomspace(20e-9, 5e-6, 120)
+TAIL_RISES = 40
 
 
-def sensed_outputs(low, high):
+def unit_outputs(low, high):
     """Both outputs' static figures from units sensed apart: each unit's own current at two held voltages.
 
-    low and high hold one current a unit, output units first; the sense reaches the whole unit, so an output
-    carries nothing of a unit steered away from it."""
+    low and high hold one current a unit, output units first, each from an operating point with every unit
+    steered to IOUTP, held at that voltage; the sense reaches the whole unit, so an output carries nothing of a
+    unit steered away from it, and a unit carries the same current to either output at the same voltage."""
     units = np.column_stack([low[:len(WEIGHTS)], high[:len(WEIGHTS)]])
     if np.any(units <= 0):
         raise BadInput("a unit carries no current")
     output = Output(stimulus.UNIT_VOLTAGES, np.zeros(2), units)
-    return output, output
-
-
-def pattern_outputs(positive):
-    """Both outputs' static figures from code differences: IOUTP's current, held, for each pattern of
-    stimulus.unit_words (every unit off, then each unit alone, at each held voltage).
-
-    A unit carries the same current to either output at the same voltage, so IOUTN takes IOUTP's figures. IOUTN's
-    own differences would be read on the rest of the array's current, which still moves by a few hundredths of an
-    LSB at the end of each held pattern."""
-    count = len(WEIGHTS) + 1
-    positive = np.asarray(positive).reshape(len(stimulus.UNIT_VOLTAGES), count).T
-    joined = positive[1:] - positive[0]
-    if np.any(joined <= 0):
-        raise BadInput("a unit pattern moved no current into IOUTP")
-    output = Output(stimulus.UNIT_VOLTAGES, positive[0], joined)
     return output, output
 
 
@@ -89,14 +77,46 @@ def transition(time, current, edge):
     return delay, tau, charge
 
 
-def step_settling(time, clock, currents, level, joining_first):
-    """Each unit's settling at one output from the held step: currents holds one column a unit. joining_first
-    says whether the first step brings the units to this output (IOUTN) or takes them away (IOUTP)."""
+def tail_shape(time, edges, slow, rise):
+    """Sum over the step's edges of exp(-t / slow) - exp(-t / rise), t from each edge, for a full-scale move."""
+    shape = np.zeros_like(time)
+    for edge in edges:
+        since = np.maximum(time - edge, 0)
+        shape += np.where(time > edge, np.exp(-since / slow) - np.exp(-since / rise), 0)
+    return WEIGHTS.sum() * shape
+
+
+def tail_fit(time, clock, currents, level):
+    """The slow tail from the held step, whose two edges each move every unit: the sum of both outputs' currents
+    over its settled value before the first edge, from TAIL_START after each edge on, where the units' own
+    transitions are over. The two time constants come from a grid and the share per LSB from weighted least
+    squares; also returns the fit's rms residual as a share of full scale."""
     edges = step_edges(time, clock, level)
+    total = currents.sum(axis=1)
+    settled = window_means(time, total, (np.array([edges[0] - BEFORE[0]]), np.array([edges[0] - BEFORE[1]])))[0]
+    share = total / settled - 1
+    used = ((time > edges[0] + TAIL_START) & (time < edges[1])) | (time > edges[1] + TAIL_START)
+    weight = np.gradient(time)[used]
+    best = None
+    for slow in TAIL_SLOW:
+        for rise in np.geomspace(0.5e-9, slow / 2, TAIL_RISES):
+            shape = tail_shape(time[used], edges, slow, rise)
+            per_lsb = np.sum(weight * shape * share[used]) / np.sum(weight * shape**2)
+            residual = np.sum(weight * (share[used] - per_lsb * shape) ** 2) / np.sum(weight)
+            if best is None or residual < best[0]:
+                best = (residual, Tail(per_lsb, slow, rise))
+    return best[1], float(np.sqrt(best[0]))
+
+
+def step_settling(time, clock, currents, level, joining_first, tail):
+    """Each unit's settling at one output from the held step, with the slow tail taken out: currents holds one
+    column a unit. joining_first says whether the first step brings the units to this output (IOUTN) or takes
+    them away (IOUTP)."""
+    edges = step_edges(time, clock, level)
+    currents = currents / (1 + tail.per_lsb * tail_shape(time, edges, tail.slow, tail.rise))[:, None]
     figures = np.zeros((3, currents.shape[1], 2))
     for unit in range(currents.shape[1]):
         for order, edge in enumerate(edges):
             direction = order if joining_first else 1 - order
             figures[:, unit, direction] = transition(time, currents[:, unit], edge)
     return Settling(*figures)
-

@@ -18,6 +18,14 @@ after a delay d, with a time constant tau and an extra charge q (its glitch), ea
 
     i_u(t) = I_before + (I_after - I_before) (1 - exp(-(t - d) / tau)) + (q / tau) exp(-(t - d) / tau),  t > d
 
+Every edge also leaves a slow tail common to all units (the drivers draw their gate charge from the switches' bias,
+which recovers over some clocks): an edge that moves m LSB of units between the outputs raises each unit's current
+by the share
+
+    a m (exp(-t / T_slow) - exp(-t / T_rise)),  t from the edge
+
+and the shares of successive edges add.
+
 The output node integrates the units' currents, C dV/dt = i(t) - V / R, where C is the node's capacitance, which
 moves between its all-off and all-on values with the current steered to the output.
 
@@ -89,6 +97,36 @@ class Settling:
 
 
 @dataclass
+class Tail:
+    """Slow tail of the switching edges: share of each unit's current per LSB moved at an edge, and its decay and
+    rise time constants (seconds)."""
+
+    per_lsb: float
+    slow: float
+    rise: float
+
+    def shares(self, moved, points, periodic=True):
+        """Mean share over each of `points` intervals a clock, one row a clock; moved holds the LSB moved at each
+        clock's edge. A periodic record starts from the state that its last clock leaves."""
+        step = stimulus.PERIOD / points
+        ends = np.arange(points + 1) * step
+        shares = np.zeros((len(moved), points))
+        for tau, sign in ((self.slow, 1.0), (self.rise, -1.0)):
+            decay = np.exp(-stimulus.PERIOD / tau)
+            mean = tau * (np.exp(-ends[:-1] / tau) - np.exp(-ends[1:] / tau)) / step
+            states, state = np.empty(len(moved)), 0.0
+            for _ in range(2 if periodic else 1):
+                for index, lsb in enumerate(moved):
+                    state = state * decay + self.per_lsb * lsb
+                    states[index] = state
+            shares += sign * states[:, None] * mean
+        return shares
+
+
+NO_TAIL = Tail(0.0, 1e-9, 0.5e-9)
+
+
+@dataclass
 class Load:
     """The output node: resistor, and capacitance with every unit off and every unit on (farads)."""
 
@@ -121,14 +159,21 @@ def interval_glitch(start, stop, delay, tau):
     return (np.exp(-(begin - delay) / tau) - np.exp(-(end - delay) / tau)) / (stop - start)
 
 
-def output_current(output, settling, steered, voltage, points):
+def previous(rows, periodic=True):
+    """Each clock's row before its edge; a record that is not periodic starts settled on its first row."""
+    rows = np.asarray(rows)
+    return np.vstack([rows[-1:] if periodic else rows[:1], rows[:-1]])
+
+
+def output_current(output, settling, steered, voltage, points, tail=NO_TAIL, periodic=True):
     """Current into one output node, as the mean of each of `points` intervals a clock, one row a clock."""
     settling.check()
     currents = output.unit_currents(steered, voltage)
-    before = np.vstack([currents[-1:], currents[:-1]])
-    moved = np.asarray(steered) - np.vstack([steered[-1:], steered[:-1]])
+    before = previous(currents, periodic)
+    moved = np.asarray(steered) - previous(steered, periodic)
     edges = np.arange(points + 1) * stimulus.PERIOD / points
-    total = np.repeat(output.leakage_current(voltage)[:, None], points, axis=1)
+    units = np.zeros((len(currents), points))
+    glitches = np.zeros((len(currents), points))
     for unit in range(currents.shape[1]):
         leaving = moved[:, unit] < 0
         direction = leaving.astype(int)
@@ -136,23 +181,25 @@ def output_current(output, settling, steered, voltage, points):
         tau = settling.tau[unit, direction][:, None]
         charge = np.where(moved[:, unit] != 0, settling.charge[unit, direction], 0.0)[:, None]
         share = interval_step(edges[:-1], edges[1:], delay, tau)
-        total += before[:, unit, None] + (currents - before)[:, unit, None] * share
-        total += charge * interval_glitch(edges[:-1], edges[1:], delay, tau)
-    return total
+        units += before[:, unit, None] + (currents - before)[:, unit, None] * share
+        glitches += charge * interval_glitch(edges[:-1], edges[1:], delay, tau)
+    lsb = np.abs(moved) @ WEIGHTS
+    total = units * (1 + tail.shares(lsb, points, periodic)) + glitches
+    return total + output.leakage_current(voltage)[:, None]
 
 
-def output_voltage(current, steered_share, load, points):
+def output_voltage(current, steered_share, load, points, periodic=True):
     """Voltage of the output node at the end of each interval, from its current by C dV/dt = i - V / R.
 
-    The record is periodic, so the node starts from the voltage that its last interval leaves; two passes
-    settle it to well under a microvolt, since R C is a few nanoseconds."""
+    A periodic record starts from the voltage that its last interval leaves; two passes settle it to well under a
+    microvolt, since R C is a few nanoseconds. Otherwise the node starts settled on its first interval's current."""
     step = stimulus.PERIOD / points
     farads = load.farads_off + (load.farads_on - load.farads_off) * np.repeat(steered_share, points)
     decay = np.exp(-step / (load.ohms * farads))
     drive = load.ohms * current.ravel() * (1 - decay)
     voltage = np.empty_like(drive)
-    level = drive[-1] / (1 - decay[-1])
-    for _ in range(2):
+    level = drive[-1] / (1 - decay[-1]) if periodic else drive[0] / (1 - decay[0])
+    for _ in range(2 if periodic else 1):
         for index in range(len(drive)):
             level = level * decay[index] + drive[index]
             voltage[index] = level
@@ -165,8 +212,9 @@ def sine_codes(samples=SAMPLES, cycles=CYCLES):
     return np.clip(np.rint(127.5 + 127.5 * np.sin(phase)), 0, 255).astype(int)
 
 
-def record(codes, outputs, settlings, load, noise_volts=0.0, points=32, seed=1):
-    """Both outputs' voltages for a periodic code sequence, `points` a clock: (IOUTP, IOUTN).
+def record(codes, outputs, settlings, load, noise_volts=0.0, points=32, seed=1, tail=NO_TAIL, periodic=True):
+    """Both outputs' voltages for a code sequence, `points` a clock: (IOUTP, IOUTN). A periodic sequence repeats;
+    otherwise the outputs start settled at the first code.
 
     noise_volts is the rms output noise over the first Nyquist zone; it is spread white over the record's whole
     band, points times wider."""
@@ -175,9 +223,9 @@ def record(codes, outputs, settlings, load, noise_volts=0.0, points=32, seed=1):
     records = []
     for output, settling, steered in zip(outputs, settlings, (bits, 1 - bits)):
         voltage = output.settle(steered, load.ohms)
-        current = output_current(output, settling, steered, voltage, points)
+        current = output_current(output, settling, steered, voltage, points, tail, periodic)
         share = steered @ WEIGHTS / WEIGHTS.sum()
-        waveform = output_voltage(current, share, load, points)
+        waveform = output_voltage(current, share, load, points, periodic)
         waveform = waveform + generator.normal(0.0, noise_volts * np.sqrt(points), waveform.shape)
         records.append(waveform)
     return records

@@ -139,17 +139,6 @@ def staircase_sources(count=256, level="{dvdd}", name="vpattern", low="0"):
 UNIT_VOLTAGES = (0.0, 0.5)
 
 
-def unit_words():
-    """Words of the held unit patterns: every unit off, then each output unit alone, at each held voltage."""
-    alone = [[0] * 19] + [[int(index == unit) for index in range(19)] for unit in range(19)]
-    return alone * len(UNIT_VOLTAGES)
-
-
-def unit_voltages():
-    """Output voltage at which each held unit pattern is read."""
-    return np.repeat(UNIT_VOLTAGES, len(unit_words()) // len(UNIT_VOLTAGES))
-
-
 STEP_EDGES = (50e-9, 150e-9)
 STEP_STOP = 235e-9
 

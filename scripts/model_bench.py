@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, dac, stimulus
-from model.dynamic import window_means
 from model.linearity import staircase_curves
 from model.measure import BadInput, coherent_spectrum, endpoint_errors, power_spectrum, read_table
 
@@ -20,6 +19,8 @@ OUTPUT_UNITS = len(dac.WEIGHTS)
 NOISE_BAND = (dac.RATE / dac.SAMPLES, dac.RATE / 2)
 NODE_FREQUENCY = 20e6
 SAMPLE_CHECK_LSB = 0.02
+
+UNIT_SENSES = [f"i(v.xdut.xanalog.vunit{index})" for index in range(OUTPUT_UNITS + 1)]
 
 SWITCH = re.compile(r"^(xswitch(\d+)) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (unit_switch.*)$", re.I)
 
@@ -98,9 +99,24 @@ def figures_in(text, prefix):
     return {name: float(value) for name, value in re.findall(rf"(?m)^{prefix} (\w+) = (\S+)$", text)}
 
 
+def unit_points():
+    """Control lines of the one extractor of unit currents for both benches: with every unit steered to IOUTP,
+    IOUTN held at the lower voltage and IOUTP at each voltage by the sources vholdn and vholdp, one operating
+    point each, every unit's current read on its own sense source."""
+    low, high = stimulus.UNIT_VOLTAGES
+    return [f"save {' '.join(UNIT_SENSES)}", f"alter vholdn dc={low}",
+            f"alter vholdp dc={low}", "op", f"wrdata units_low.txt {' '.join(UNIT_SENSES)}",
+            f"alter vholdp dc={high}", "op", f"wrdata units_high.txt {' '.join(UNIT_SENSES)}"]
+
+
+def unit_outputs(folder):
+    """Both outputs' static figures from the operating points of unit_points."""
+    return blocks.unit_outputs(operating_currents(Path(folder, "units_low.txt")),
+                               operating_currents(Path(folder, "units_high.txt")))
+
+
 def blocks_deck(folder):
     """Unit currents at two held output voltages from operating points, then a held full-scale step."""
-    units = [f"i(v.xdut.xanalog.vunit{index})" for index in range(OUTPUT_UNITS + 1)]
     positive = [f"i(v.xdut.xanalog.vpositive{index})" for index in range(OUTPUT_UNITS)]
     negative = [f"i(v.xdut.xanalog.vnegative{index})" for index in range(OUTPUT_UNITS)]
     words, starts = stimulus.step_words()
@@ -114,10 +130,7 @@ def blocks_deck(folder):
               "* gear: the trapezoidal rule rings point to point in the currents into the held outputs",
               ".options method=gear", "",
               ".control", "set wr_singlescale",
-              "* every unit steered to IOUTP, held at each voltage", "op",
-              f"wrdata units_low.txt {' '.join(units)}",
-              f"alter vholdp dc={high}", "op",
-              f"wrdata units_high.txt {' '.join(units)}", "",
+              "* every unit steered to IOUTP, held at each voltage", *unit_points(), "",
               "* full-scale step into both outputs held at mid-swing, 255 to 0 and back",
               f"alter vholdp dc={middle}", f"alter vholdn dc={middle}",
               f"save v(clk) {' '.join(positive + negative)}",
@@ -160,51 +173,47 @@ def noise_deck(folder):
 
 
 def agree_deck(folder):
-    """The dc_linearity staircase into 500 ohm, then, after alterparam and reset on the same netlist, the held
-    unit patterns with both outputs held by the bench's sources."""
-    words = stimulus.unit_words()
-    starts = [stimulus.hold_start(index) for index in range(len(words))]
-    voltages = stimulus.unit_voltages()
-    switch = starts[list(voltages).index(voltages[-1])]
-    low, high = stimulus.UNIT_VOLTAGES
-    hold = [f"0 {{held * {low}}}", f"{switch * 1e12:.0f}p {{held * {low}}}",
-            f"{(switch + stimulus.EDGE) * 1e12:.0f}p {{held * {high}}}"]
+    """The dc_linearity staircase into 500 ohm, then, after alterparam and reset on the same netlist, every unit
+    steered to IOUTP for the unit currents of unit_points, on the analog top with each unit sensed apart."""
+    sensed_netlist(folder)
     stair_stop = stimulus.hold_windows()[1][-1] + 2e-9
-    pattern_stop = stimulus.hold_windows(len(words))[1][-1] + 2e-9
-    lines = [f".include {ROOT}/cells/mitcas.spice", "",
-             "* each bit: the staircase, then the unit patterns; alterparam chooses one",
-             ".param stair=1 held=0 rload=500",
-             *stimulus.staircase_sources(level="{stair * dvdd}", name="vstair", low="patterns"),
-             *stimulus.word_sources(words, starts, level="{held * dvdd}", name="vunits", high="patterns"), ""]
-    lines += common_lines("mitcas_core", clocked=False)
-    lines += ["* outputs: 500 ohm || 4 pF each for the staircase, held by the sources for the patterns",
-              f"vholdp ioutp loadp pwl({' '.join(hold)})", "rloadp loadp 0 {rload}", "cloadp loadp 0 4p",
-              f"vholdn ioutn loadn pwl({' '.join(hold)})", "rloadn loadn 0 {rload}", "cloadn loadn 0 4p", "",
+    full = [f"vfull{index} patterns{index} 0 {{full * dvdd}}" for index in range(OUTPUT_UNITS)]
+    lines = [".include mitcas_sensed.spice", "",
+             "* each bit: the staircase, then every unit on; alterparam chooses one",
+             ".param stair=1 full=0 rload=500",
+             *stimulus.staircase_sources(level="{stair * dvdd}", name="vstair", low="patterns"), *full, ""]
+    lines += common_lines("mitcas_core_sensed", clocked=False)
+    lines += ["* outputs: 500 ohm || 4 pF each for the staircase, held by the sources for the unit currents",
+              "vholdp ioutp loadp 0", "rloadp loadp 0 {rload}", "cloadp loadp 0 4p",
+              "vholdn ioutn loadn 0", "rloadn loadn 0 {rload}", "cloadn loadn 0 4p", "",
               "* as dc_linearity: gear, and steps that grow through each held code's edges",
               ".options method=gear trtol=100",
               ".control", "set wr_singlescale", "save i(vholdp) i(vholdn)",
               f"tran 20n {stair_stop * 1e12:.0f}p",
               "rusage all",
               "wrdata staircase.txt i(vholdp) i(vholdn)",
-              "alterparam stair=0", "alterparam held=1", "alterparam rload=1m", "reset",
-              "save i(vholdp) i(vholdn)",
-              f"tran 20n {pattern_stop * 1e12:.0f}p",
+              "alterparam stair=0", "alterparam full=1", "alterparam rload=1m", "reset",
+              *unit_points(),
               "rusage all",
-              "wrdata patterns.txt i(vholdp) i(vholdn)",
               ".endc"]
-    return write_deck(folder, "model_agree", "MITCAS model agreement: staircase and held unit patterns, one netlist",
-                      lines)
+    return write_deck(folder, "model_agree", "MITCAS model agreement: staircase and unit currents, one netlist", lines)
 
 
 def operating_currents(path):
-    """The currents that wrdata wrote from an operating point: the last OUTPUT_UNITS + 1 numbers of its row."""
-    words = Path(path).read_text().split()
+    """The currents that wrdata wrote from an operating point: one row, its scale then OUTPUT_UNITS + 1 currents."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text().splitlines() if line.split()]
+    if len(rows) != 1 or len(rows[0]) != OUTPUT_UNITS + 2:
+        raise BadInput(f"{path}: expected one row of {OUTPUT_UNITS + 2} numbers, found "
+                       f"{' and '.join(str(len(row)) for row in rows) or 'no'} fields")
     try:
-        values = np.array([float(word) for word in words[-(OUTPUT_UNITS + 1):]])
+        values = np.array([float(word) for word in rows[0][1:]])
     except ValueError:
         raise BadInput(f"{path}: not a row of currents") from None
-    if len(values) != OUTPUT_UNITS + 1 or not np.all(np.isfinite(values)):
-        raise BadInput(f"{path}: expected {OUTPUT_UNITS + 1} currents")
+    if not np.all(np.isfinite(values)):
+        raise BadInput(f"{path}: a current is not finite")
     return values
 
 
@@ -224,12 +233,48 @@ def write_spectrum(path, records):
     np.savetxt(path, np.column_stack(columns), fmt="%.6g")
 
 
-def model_bench(folder):
+def block_figures(folder):
+    """The model's unit currents, settling and slow tail from the block deck at this corner and sample:
+    (outputs, settlings, tail, the tail fit's rms residual as a share of full scale, ngspice seconds)."""
     sensed_netlist(folder)
-
-    # block runs
     blocks_deck(folder)
-    _, blocks_seconds = simulate(folder, "model_blocks")
+    _, seconds = simulate(folder, "model_blocks")
+    outputs = unit_outputs(folder)
+    step = read_table(Path(folder, "step.txt"), 2 + 2 * OUTPUT_UNITS)
+    time, clock = step[:, 0], step[:, 1]
+    level = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    tail, residual = blocks.tail_fit(time, clock, step[:, 2:], level)
+    settlings = [blocks.step_settling(time, clock, step[:, 2:2 + OUTPUT_UNITS], level, False, tail),
+                 blocks.step_settling(time, clock, step[:, 2 + OUTPUT_UNITS:], level, True, tail)]
+    return outputs, settlings, tail, residual, seconds
+
+
+def print_blocks(folder, outputs, settlings, tail, residual):
+    errors = blocks.unit_errors(operating_currents(Path(folder, "units_low.txt")))
+    for index, error in enumerate(errors):
+        print(f"unit{index}_error_lsb = {error:.5f}")
+    slopes = outputs[0].slopes()[1]
+    print(f"full_scale_output_mohm = {-1 / np.sum(slopes) / 1e6:.4f}")
+    print(f"conductance_per_lsb_max_nsiemens = {np.max(-slopes / dac.WEIGHTS) * 1e9:.4f}")
+    for name, settling in zip(("ioutp", "ioutn"), settlings):
+        print(f"delay_{name}_ns = {np.max(settling.delay) * 1e9:.4f}")
+        print(f"tau_{name}_ns = {np.max(settling.tau) * 1e9:.4f}")
+        print(f"glitch_{name}_lsb_ns = {np.max(np.abs(settling.charge)) / LSB * 1e9:.4f}")
+    full = dac.WEIGHTS.sum()
+    print(f"tail_peak_lsb = {tail.per_lsb * full * full * tail_peak(tail):.5f}")
+    print(f"tail_slow_ns = {tail.slow * 1e9:.2f}")
+    print(f"tail_rise_ns = {tail.rise * 1e9:.2f}")
+    print(f"tail_fit_rms_lsb = {residual * full:.5f}")
+
+
+def tail_peak(tail):
+    """Peak of exp(-t / slow) - exp(-t / rise)."""
+    time = tail.slow * tail.rise / (tail.slow - tail.rise) * np.log(tail.slow / tail.rise)
+    return np.exp(-time / tail.slow) - np.exp(-time / tail.rise)
+
+
+def model_bench(folder):
+    outputs, settlings, tail, residual, blocks_seconds = block_figures(folder)
     noise_deck(folder)
     text, noise_seconds = simulate(folder, "model_noise")
     measured = figures_in(text, "model:")
@@ -238,22 +283,12 @@ def model_bench(folder):
         raise BadInput(f"model_noise printed no {', '.join(sorted(missing))}")
     if not measured["noise_volts"] > 0:
         raise BadInput(f"the .noise run gave {measured['noise_volts']} V of output noise")
-
-    # block figures
-    low = operating_currents(Path(folder, "units_low.txt"))
-    high = operating_currents(Path(folder, "units_high.txt"))
-    outputs = blocks.sensed_outputs(low, high)
-    step = read_table(Path(folder, "step.txt"), 2 + 2 * OUTPUT_UNITS)
-    time, clock = step[:, 0], step[:, 1]
-    level = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
-    settlings = [blocks.step_settling(time, clock, step[:, 2:2 + OUTPUT_UNITS], level, joining_first=False),
-                 blocks.step_settling(time, clock, step[:, 2 + OUTPUT_UNITS:], level, joining_first=True)]
     load = dac.Load(dac.LOAD_OHMS, measured["negative_farads"], measured["positive_farads"])
 
     # the record
     points = 32
     seed = int(os.environ.get("SIGNOFF_SEED", "1") or 1)
-    records = dac.record(dac.sine_codes(), outputs, settlings, load, measured["noise_volts"], points, seed)
+    records = dac.record(dac.sine_codes(), outputs, settlings, load, measured["noise_volts"], points, seed, tail)
     sndr, sfdr, each = spectrum(records)
     write_spectrum(Path(folder, "spectrum.txt"), records)
     static = dac.transfer(*outputs)
@@ -266,16 +301,7 @@ def model_bench(folder):
     print(f"sfdr_ioutp_dbc = {each[0][1]:.3f}")
     print(f"sfdr_ioutn_dbc = {each[1][1]:.3f}")
     print(f"model_inl_lsb = {inl:.5f}")
-    errors = blocks.unit_errors(low)
-    for index, error in enumerate(errors):
-        print(f"unit{index}_error_lsb = {error:.5f}")
-    slopes = outputs[0].slopes()[1]
-    print(f"full_scale_output_mohm = {-1 / np.sum(slopes) / 1e6:.4f}")
-    print(f"conductance_per_lsb_max_nsiemens = {np.max(-slopes / dac.WEIGHTS) * 1e9:.4f}")
-    for name, settling in zip(("ioutp", "ioutn"), settlings):
-        print(f"delay_{name}_ns = {np.max(settling.delay) * 1e9:.4f}")
-        print(f"tau_{name}_ns = {np.max(settling.tau) * 1e9:.4f}")
-        print(f"glitch_{name}_lsb_ns = {np.max(np.abs(settling.charge)) / LSB * 1e9:.4f}")
+    print_blocks(folder, outputs, settlings, tail, residual)
     print(f"noise_lsb_rms = {measured['noise_volts'] / (LSB * dac.LOAD_OHMS):.5f}")
     print(f"node_off_pf = {load.farads_off * 1e12:.4f}")
     print(f"node_on_pf = {load.farads_on * 1e12:.4f}")
@@ -290,11 +316,12 @@ def agree_bench(folder):
 
 
 def agree_figures(folder, elapsed):
+    """The model's INL against the record's, from the staircase and the unit currents of one session: the largest
+    difference over every code of both outputs, each against its own endpoint line."""
+    if len(elapsed) != 2:
+        raise BadInput(f"model_agree printed {len(elapsed)} rusage profiles, expected 2")
     record = staircase_curves(Path(folder, "staircase.txt"))
-    table = read_table(Path(folder, "patterns.txt"), 3)
-    windows = stimulus.hold_windows(len(stimulus.unit_words()))
-    outputs = blocks.pattern_outputs(window_means(table[:, 0], table[:, 1], windows))
-    model = dac.transfer(*outputs)
+    model = dac.transfer(*unit_outputs(folder))
 
     difference = 0.0
     for measured, modelled in zip(record, model):
@@ -311,7 +338,7 @@ def agree_figures(folder, elapsed):
     print(f"inl_err_lsb = {difference:.5f}")
     print(f"sample_check_lsb = {max(checks):.5f}")
     print(f"staircase_cpu_s = {elapsed[0]:.1f}")
-    print(f"patterns_cpu_s = {elapsed[-1] - elapsed[0]:.1f}")
+    print(f"units_cpu_s = {elapsed[1] - elapsed[0]:.1f}")
     if max(checks) > SAMPLE_CHECK_LSB:
         raise SystemExit(f"error: the record and the block figures differ by {max(checks):.4f} LSB on one unit, "
                          f"over {SAMPLE_CHECK_LSB} LSB: they are not one mismatch sample")

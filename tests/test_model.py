@@ -129,23 +129,21 @@ def test_flat_current_has_no_transition():
         blocks.transition(time, np.full(len(time), 62.5e-6), 100e-9)
 
 
-def test_code_differences_give_each_unit_and_the_leakage():
+def test_sensed_units_give_both_outputs():
     low, high = stimulus.UNIT_VOLTAGES
-    currents = dac.WEIGHTS * LSB * (1 + 0.01 * np.sin(np.arange(len(dac.WEIGHTS))))
-    slope = -1e-9 * dac.WEIGHTS
-    leakage = 2e-9
-    positive = []
-    for voltage in (low, high):
-        positive += [leakage] + list(leakage + currents + slope * (voltage - low))
-    ioutp, ioutn = blocks.pattern_outputs(positive)
-    assert np.allclose(ioutp.units[:, 0], currents, rtol=1e-12)
-    assert np.allclose(ioutn.units[:, 1], currents + slope * (high - low), rtol=1e-12)
-    assert ioutp.leakage[0] == pytest.approx(leakage)
+    currents = np.append(dac.WEIGHTS, 16) * LSB * (1 + 0.01 * np.sin(np.arange(len(dac.WEIGHTS) + 1)))
+    slope = -1e-9 * np.append(dac.WEIGHTS, 16)
+    ioutp, ioutn = blocks.unit_outputs(currents, currents + slope * (high - low))
+    assert np.allclose(ioutp.units[:, 0], currents[:-1], rtol=1e-12)
+    assert np.allclose(ioutn.units[:, 1], (currents + slope * (high - low))[:-1], rtol=1e-12)
+    assert np.all(ioutp.leakage == 0)
 
 
-def test_pattern_that_moves_nothing_fails():
+def test_unit_that_carries_nothing_fails():
+    currents = np.append(dac.WEIGHTS, 16) * LSB
+    currents[4] = 0
     with pytest.raises(BadInput):
-        blocks.pattern_outputs(np.zeros(2 * (len(dac.WEIGHTS) + 1)))
+        blocks.unit_outputs(currents, currents)
 
 
 def test_unit_errors_against_the_mean_lsb():
@@ -168,3 +166,70 @@ def test_spike_ahead_of_the_step_does_not_set_the_delay():
     assert delay == pytest.approx(1e-9, abs=10e-12)
     assert tau == pytest.approx(0.3e-9, rel=0.02)
     assert charge == pytest.approx(2 * 3.90625e-6 * 0.1e-9, rel=0.1)
+
+
+def held_step(tail, time=None):
+    """Both outputs' unit currents through the model's held step, each unit moving at once at each edge, with a
+    slow tail on top; the clock rises at each of stimulus.STEP_EDGES."""
+    time = np.arange(0, stimulus.STEP_STOP, 0.1e-9) if time is None else time
+    clock = np.where(np.mod(time, stimulus.PERIOD) < stimulus.PERIOD / 2, 1.8, 0.0)
+    low, high = stimulus.STEP_EDGES
+    on_positive = (time < low) | (time >= high)
+    units = dac.WEIGHTS * LSB
+    share = 1 + tail.per_lsb * blocks.tail_shape(time, stimulus.STEP_EDGES, tail.slow, tail.rise)
+    positive = np.outer(on_positive * share, units)
+    negative = np.outer(~on_positive * share, units)
+    return time, clock, np.hstack([positive, negative])
+
+
+def test_tail_fit_recovers_a_known_tail():
+    known = dac.Tail(2.5e-6, 120e-9, 8e-9)
+    time, clock, currents = held_step(known)
+    tail, residual = blocks.tail_fit(time, clock, currents, 0.9)
+    assert tail.per_lsb == pytest.approx(known.per_lsb, rel=0.05)
+    assert tail.slow == pytest.approx(known.slow, rel=0.05)
+    assert tail.rise == pytest.approx(known.rise, rel=0.2)
+    assert residual < 5e-6
+
+
+def test_step_without_a_tail_fits_none():
+    time, clock, currents = held_step(dac.NO_TAIL)
+    tail, residual = blocks.tail_fit(time, clock, currents, 0.9)
+    assert abs(tail.per_lsb) < 1e-12
+    assert residual < 1e-12
+
+
+def test_tail_shares_of_one_edge_and_of_a_periodic_record():
+    tail = dac.Tail(1e-6, 100e-9, 5e-9)
+    points = 50
+    single = tail.shares(np.array([0, 255, 0, 0]), points, periodic=False)
+    step = stimulus.PERIOD / points
+    ends = np.arange(points + 1) * step
+    mean = [tau * (np.exp(-ends[:-1] / tau) - np.exp(-ends[1:] / tau)) / step for tau in (100e-9, 5e-9)]
+    assert np.allclose(single[1], 255e-6 * (mean[0] - mean[1]), rtol=1e-9)
+    assert np.all(single[0] == 0)
+    later = 255e-6 * (np.exp(-stimulus.PERIOD / 100e-9) * mean[0] - np.exp(-stimulus.PERIOD / 5e-9) * mean[1])
+    assert np.allclose(single[2], later, rtol=1e-9)
+
+    # every clock moves the same, so a periodic record sits at the sum of every edge's share
+    steady = tail.shares(np.full(8, 10.0), points)
+    sum_slow = 10e-6 / (1 - np.exp(-stimulus.PERIOD / 100e-9))
+    sum_rise = 10e-6 / (1 - np.exp(-stimulus.PERIOD / 5e-9))
+    end = stimulus.PERIOD * (points - 0.5) / points
+    assert steady[3, -1] == pytest.approx(sum_slow * np.exp(-end / 100e-9) - sum_rise * np.exp(-end / 5e-9), rel=0.01)
+
+
+def test_tail_raises_the_output_after_a_full_scale_rise():
+    tail = dac.Tail(2e-6, 150e-9, 5e-9)
+    codes = [0] * 4 + [255] * 8
+    output, settling = ideal_output(), quiet_settling()
+    plain, _ = dac.record(codes, [output, output], [settling, settling], LOAD, points=50, periodic=False)
+    tailed, _ = dac.record(codes, [output, output], [settling, settling], LOAD, points=50, tail=tail, periodic=False)
+    lsb_volts = LSB * 500
+    after = np.arange(1, 51) * stimulus.PERIOD / 50
+    for clock in range(4, 12):
+        since = after + (clock - 4) * stimulus.PERIOD
+        expected = 255 * 2e-6 * 255 * (np.exp(-since / 150e-9) - np.exp(-since / 5e-9))
+        rise = (tailed - plain).reshape(-1, 50)[clock] / lsb_volts
+        assert rise[-5] == pytest.approx(expected[-5], rel=0.03)
+    assert np.all(plain.reshape(-1, 50)[:4] == tailed.reshape(-1, 50)[:4])

@@ -3,11 +3,17 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from model import blocks, dac, stimulus
+from model.measure import BadInput
 
 sys.path.insert(0, str(Path("scripts").resolve()))
 
 import model_bench
+
+LSB = 1e-3 / 256
 
 
 def test_sensed_top_senses_every_unit_apart(tmp_path):
@@ -60,3 +66,68 @@ def test_noise_deck_leaves_klu(tmp_path, monkeypatch):
     lines = model_bench.noise_deck(tmp_path).read_text().splitlines()
     assert lines.index(".options sparse") > lines.index(".include header.spice")
     assert ".options sparse" not in model_bench.blocks_deck(tmp_path).read_text()
+
+
+def unit_row(currents):
+    return " ".join(f"{value: .10e}" for value in [1.8, *currents]) + "\n"
+
+
+def unit_currents(error_unit=None, error=0.0):
+    currents = np.append(dac.WEIGHTS, 16) * LSB
+    if error_unit is not None:
+        currents[error_unit] += error * LSB
+    return currents
+
+
+def test_operating_currents_read_one_whole_row(tmp_path):
+    path = tmp_path / "units_low.txt"
+    path.write_text(unit_row(unit_currents()))
+    assert np.allclose(model_bench.operating_currents(path), unit_currents(), rtol=1e-10)
+
+
+@pytest.mark.parametrize("name", ["units_short.txt", "units_long.txt", "units_two_rows.txt", "units_garbled.txt",
+                                  "no_such_file.txt"])
+def test_bad_operating_currents_fail(name):
+    with pytest.raises(BadInput):
+        model_bench.operating_currents(f"tests/cases/{name}")
+
+
+def staircase_file(path, positive_error=(None, 0.0)):
+    """A staircase record of ideal units, one unit's error on IOUTP alone, held through each code's window."""
+    _, negative = dac.transfer(*blocks.unit_outputs(unit_currents(), unit_currents()))
+    positive, _ = dac.transfer(*blocks.unit_outputs(unit_currents(*positive_error), unit_currents(*positive_error)))
+    starts = [stimulus.hold_start(code) for code in range(256)]
+    stops = starts[1:] + [stimulus.hold_windows()[1][-1] + 2e-9]
+    rows = []
+    for code, (start, stop) in enumerate(zip(starts, stops)):
+        rows += [(start, positive[code], negative[code]), (stop - 1e-12, positive[code], negative[code])]
+    np.savetxt(path, np.array(rows))
+
+
+def agree_output(tmp_path, capsys, record_error, model_error):
+    staircase_file(tmp_path / "staircase.txt", record_error)
+    (tmp_path / "units_low.txt").write_text(unit_row(unit_currents(*model_error)))
+    (tmp_path / "units_high.txt").write_text(unit_row(unit_currents(*model_error)))
+    model_bench.agree_figures(tmp_path, [100.0, 130.0])
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("record_error,model_error", [((5, 0.08), (None, 0.0)), ((None, 0.0), (5, 0.08))])
+def test_agreement_of_a_known_unit_error_in_both_orders(tmp_path, capsys, record_error, model_error):
+    # thermometer unit 5 joins at code 96: INL there is e (255 - 96) / (255 + e), the largest of the curve
+    printed = agree_output(tmp_path, capsys, record_error, model_error)
+    assert float(printed["inl_err_lsb"]) == pytest.approx(0.08 * 159 / 255.08, abs=2e-5)
+    assert float(printed["sample_check_lsb"]) < 1e-4
+    assert float(printed["units_cpu_s"]) == pytest.approx(30.0)
+
+
+def test_agreement_fails_on_another_sample(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        agree_output(tmp_path, capsys, (0, 0.05), (None, 0.0))
+
+
+def test_agreement_fails_on_a_missing_operating_point(tmp_path, capsys):
+    staircase_file(tmp_path / "staircase.txt")
+    (tmp_path / "units_low.txt").write_text(unit_row(unit_currents()))
+    with pytest.raises(BadInput):
+        model_bench.agree_figures(tmp_path, [100.0, 130.0])
