@@ -1,10 +1,15 @@
 import re
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 from model import stimulus
+
+sys.path.insert(0, str(Path("scripts").resolve()))
+
+import model_bench
 
 
 def deck(name):
@@ -29,10 +34,12 @@ def test_stimulus_exists_for_each_record(name):
     assert included, f"{name} includes no generated stimulus"
 
 
-def test_wave_command_lists_every_kit_cell_of_its_decks():
+def test_wave_command_lists_every_kit_cell_of_its_decks(tmp_path, monkeypatch):
     config = tomllib.loads(Path("signoff/mitcas.toml").read_text())
     (bench,) = [bench for bench in config["bench"] if bench["name"] == "wave"]
-    texts = [deck("wave"), deck("wave_supply")]
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    texts = [deck("wave"), deck("wave_supply"), model_bench.blocks_deck(tmp_path).read_text()]
     for text in list(texts):
         for included in re.findall(r"(?m)^\.include \.\./(build/logic/\S+)", text):
             path = Path(included)
