@@ -7,9 +7,9 @@ What was seen
 After a full-scale rise at ss_cold IOUTP carries a tail of about +0.1 LSB for about six clocks, following the
 droop and recovery of the switches' gate bias VSB; the model settled each unit with one time constant and carried
 no memory from one clock to the next, and no row compared the model's dynamic output with a transistor record
-(design review, third round, case E7). The model bench's own held step at tt, sample 1, shows the same tail: the
-sum of both outputs stood 0.13 LSB above its settled value 20 ns after the first edge and 0.12 LSB above it 85 ns
-after the second.
+(design review, third round, case E7). The model bench's own held step shows the same tail: in
+``signoff sim signoff/mitcas.toml model --corner tt --samples 3`` on 2026-12-20, sample 1, the sum of both outputs
+stood 0.14 LSB above its settled value 20 ns after the first edge and 0.13 LSB above it 84 ns after the second.
 
 Cause
 -----
@@ -25,3 +25,6 @@ moved at an edge, rising and decaying with two time constants) and fits the unit
 out; model.dac adds the shares of successive edges. The wave bench runs the model's block deck at its corner
 and compares the model's prediction of its sine record with the transistor record sample by sample (the project's
 wave_model row).
+
+``MITCAS_WAVE_SUPPLY=0 signoff sim signoff/mitcas.toml wave --corner tt,ss_cold,ff_hot -j 2`` on 2026-12-20 read
+wave_model_err_lsb of 0.0119, 0.0229 and 0.0204 LSB; the same model without its tail read 0.103, 0.089 and 0.084.

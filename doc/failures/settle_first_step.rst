@@ -23,3 +23,7 @@ printing the worse. Each step must move its output by its code change to within 
 clock edge to the level at the end of its hold, and an output already within its band at the clock edge fails the
 run. tests/test_dynamic.py holds unequal rise and fall time constants on either output, a flat record and a small
 step.
+
+``signoff sim signoff/mitcas.toml settle --corner tt,ss_cold,ff_hot -j 2`` on 2026-12-20 then read settle_ns of
+14.467, 14.691 and 14.139 ns (IOUTP the worse at tt and ss_cold, IOUTN at ff_hot), against 14.19, 14.48 and
+14.12 ns before.
