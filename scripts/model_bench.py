@@ -209,7 +209,7 @@ def operating_currents(path):
         raise BadInput(f"{path}: expected one row of {OUTPUT_UNITS + 2} numbers, found "
                        f"{' and '.join(str(len(row)) for row in rows) or 'no'} fields")
     try:
-        values = np.array([float(word) for word in rows[0][1:]])
+        values = np.array([float(word) for word in rows[0]])[1:]
     except ValueError:
         raise BadInput(f"{path}: not a row of currents") from None
     if not np.all(np.isfinite(values)):
