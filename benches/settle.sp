@@ -41,10 +41,10 @@ csdo sdo 0 5p
 set wr_singlescale
 * ngspice cuts trtol to 1 for the whole circuit once a gate model is in it; keep its default
 set xtrtol=7
-save v(ioutp) v(clk) v(dvdd) v(xdut.xcore.vsb)
+save v(ioutp) v(clk) v(ioutn) v(dvdd) v(xdut.xcore.vsb)
 run
 rusage all
-wrdata settle.txt v(ioutp) v(clk)
+wrdata settle.txt v(ioutp) v(clk) v(ioutn)
 
 * VSB's droop at the full-scale rise, against its level before it
 meas tran logic_v avg v(dvdd) from=20n to=45n
