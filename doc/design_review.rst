@@ -183,6 +183,24 @@ claimed more than it showed, where a margin was thinner than stated, and what th
      - Failing case
      - Fix
      - Covered by
+   * - E1
+     - high
+     - settle judged IOUTP alone from the second code, so the first 0 to 255 rise (14.69 ns at ss_cold against
+       the 14.48 reported) and IOUTN went unjudged, and a record whose output never moved read 0.0 ns.
+     - The deck saves IOUTN too, and every code change of both outputs from the warm-up code on is judged; the
+       worse is the figure. A step that moves more than 10 % away from its code change, or an output already
+       inside its band at the edge, fails the run.
+     - settle at every corner; tests/test_dynamic.py with unequal rise and fall time constants on either
+       output in both orders, a flat record and a small step
+   * - E3
+     - medium
+     - model_agreement judged the model built from held patterns with real leakage, while sndr and sfdr came
+       from the model built from operating points of a sensed copy, so the model that gave SNDR was compared
+       with nothing.
+     - One extractor of unit currents serves both benches: two operating points of the sensed copy with every
+       unit on IOUTP at 0 V and 0.5 V. model_agree runs its staircase on that same netlist in one session, so
+       both parts still see one mismatch draw (case C2).
+     - model_agree at every corner, both samples
    * - E4
      - medium
      - headroom_fast was judged on nominal devices. With mismatch at ff_hot and AVDD 2.4 V, MP3's least margin
@@ -209,6 +227,17 @@ claimed more than it showed, where a margin was thinner than stated, and what th
        project's sdo_delay row holds (3.14 ns at ss_cold).
      - logic_routed (0 violations of every kind in ``python3 scripts/flow.py``, 2026-12-20); sdo_delay at every
        corner; tests/test_flow.py
+   * - E7
+     - medium
+     - After a full-scale rise at ss_cold IOUTP carried a +0.1 LSB tail for about six clocks, following VSB,
+       which the 20 drivers' edge charge pulled down 49 mV; the model had no memory between clocks, and no row
+       compared its dynamic output with a transistor record.
+     - vsb_bias holds VSB with 40 pF of MOS capacitance and four times the loop current, so VSB droops 16 to
+       19 mV and the tail at 60 ns is 0.03 to 0.05 LSB. The model carries what is left as a slow term of every
+       edge, fitted from its own step run, and the wave bench predicts its sine record from the model's block
+       runs and compares it with the transistor record sample by sample.
+     - settle at every corner (the project's settle_tail row, within 0.1 LSB, with the VSB droop printed);
+       the project's wave_model row at every corner (at most 0.1 LSB); vsb_stability
    * - E8
      - low
      - The sizing script applied a relation written for a pair's matching constant to the kit's constant of
@@ -216,6 +245,13 @@ claimed more than it showed, where a margin was thinner than stated, and what th
      - The script takes the constant as one device's throughout and prints the share of the drawn area:
        0.565 LSB at C = 3.2, with 26.29 um² per LSB the least area for the whole 0.75 LSB.
      - ``python3 scripts/size_units.py`` on 2026-12-20, printed in the datasheet, section Unit sizing
+   * - E9
+     - low
+     - operating_currents took the last 20 numbers of a line whatever its length, fractional codes passed
+       through rint, and agree_figures had no known-answer test.
+     - A row of the operating points must hold exactly 21 numbers, codes must be whole, and agree_figures is
+       tested with a known unit error placed in the record or in the model.
+     - pytest (tests/test_model_bench.py, tests/test_measure.py, cases in tests/cases/)
    * - L1
      - high
      - The drawn array was 110,900 um², 52 full-size dummy places taking 37 % and MP2's own wells 19 %.
