@@ -45,8 +45,11 @@ and power_up.
 Results
 -------
 
-From ``make crossed`` (``signoff sim signoff/crossed/mitcas.toml ... -j 3 --out build/crossed``) on 2026-12-20,
-with the drawn unit array extracted; every locked row's limit applied at each crossing.
+From ``signoff sim signoff/crossed/mitcas.toml headroom fs_supply stability startup integ_range settle driver
+power_up --corner ss_cold_3v6,ff_hot_2v4,ss_cold_low_rc,ff_hot_high_rc -j 4 --out build/crossed`` (the benches
+of ``make crossed``) on 2026-12-20, with the half-area unit array extracted, MP3 at W 12 um per LSB and the held
+VSB; every locked row's limit applied at each crossing. The headroom bench also ran its ten mismatch samples at
+each crossing, since the headroom_fast row takes ten.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +62,16 @@ with the drawn unit array extracted; every locked row's limit applied at each cr
      - ff_hot_high_rc
    * - Stack margin at AVDD 2.4 V (MP1, MP2, MP3), mV
      - 100
-     - 178, 151, 199
-     - 243, 209, 106
-     - 179, 234, 114
-     - 241, 105, 213
+     - 176, 151, 233
+     - 241, 210, 155
+     - 177, 235, 148
+     - 240, 106, 262
+   * - Least stack margin over ten mismatch samples, mV
+     - 100 (the project's headroom_fast row holds it at ff_hot)
+     - 118.3
+     - 126.8
+     - 119.0
+     - 76.8 (MP2; five samples under 100)
    * - Full-scale shift, AVDD 2.4 to 3.6 V, LSB
      - 0.25
      - 0.140
@@ -71,22 +80,22 @@ with the drawn unit array extracted; every locked row's limit applied at each cr
      - 0.104
    * - Full scale over reference against 255/8, %
      - 2
-     - 0.028
-     - 0.008
-     - -0.023
-     - 0.044
+     - 0.030
+     - 0.011
+     - -0.021
+     - 0.047
    * - Phase margin, ACAS, integrator, VSB, deg
      - 60
-     - 74, 105, 90
-     - 78, 81, 90
-     - 76, 84, 92
-     - 77, 99, 90
+     - 77, 105, 90
+     - 80, 81, 90
+     - 77, 84, 92
+     - 79, 99, 90
    * - Start-up, us
      - 20
-     - 10.02
-     - 10.01
-     - 10.01
-     - 10.02
+     - 7.59
+     - 9.35
+     - 9.43
+     - 6.63
    * - Integrator summing-node error, mV
      - 5 (the project's own)
      - 1.77
@@ -95,22 +104,36 @@ with the drawn unit array extracted; every locked row's limit applied at each cr
      - 2.59
    * - Settling, ns
      - 40
-     - 14.17
-     - 14.17
-     - 14.92
-     - 14.07
+     - 14.15
+     - 14.41
+     - 14.80
+     - 14.41
+   * - Settling tail 60 ns after a full-scale rise, LSB
+     - 0.1 (the project's own)
+     - 0.049
+     - 0.024
+     - 0.069
+     - 0.008
    * - Power-up, 1 us AVDD ramp: switch source, IOUTP (V), AVDD peak (mA)
      - 1.8, 1.8, 2.7
-     - 1.29, 0.72, 1.62
-     - 0.98, 0.58, 1.36
-     - 1.29, 0.74, 1.67
-     - 0.98, 0.55, 1.29
-   * - Driver: DVDD - VSB, mV
-     -
-     - 654
-     - 570
-     - 328
-     - 904
+     - 1.27, 0.62, 1.40
+     - 0.99, 0.61, 1.40
+     - 1.27, 0.62, 1.42
+     - 0.98, 0.59, 1.35
+   * - Driver: DVDD - VSB, mV; rise of S on an edge, mV
+     - ; 50 (the project's own)
+     - 651; 26.6
+     - 571; 20.5
+     - 325; 26.2
+     - 904; 25.1
+
+At ff_hot_high_rc the mismatch samples leave MP2 76.8 to 133.6 mV beyond saturation. The tree before MP3 was
+widened gave 71.5 to 129.1 mV in the same samples (``signoff sim signoff/crossed/mitcas.toml headroom --corner
+ff_hot_high_rc --samples 10``, 2026-12-20), so the shortfall is the active cascode's loop offset on top of the
+resistor corner, not a share moved from MP3. The offset resistor follows res_high_po, so at high resistors MP3r
+is held far into saturation (MP3 keeps 262 mV) and MP2 takes what is left. An offset that tracks a Vdsat
+replica rather than the resistor would give MP2 that room; it is not built, and the case stands on the pending
+list. No locked corner crosses fast devices with high resistors.
 
 What failed and was mended
 --------------------------
