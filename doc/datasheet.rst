@@ -313,9 +313,12 @@ Dynamic performance
 
 SNDR and SFDR come from the error-and-noise model (doc/model.rst), not from a transistor record: a 4096-sample
 coherent sine of 1.030 MHz at 20 MS/s is too long for the whole circuit in ngspice. The model takes each unit's
-current and output conductance, each switching unit's delay, time constant and glitch charge, the output node's
-capacitance and the output noise from short block runs at the same corner and mismatch sample, and reads both
-outputs over the first Nyquist zone. By this measure an ideal 8-bit converter reads 51.0 dB, since the output's
+current and output conductance, each switching unit's delay, time constant and glitch charge, the slow tail
+that VSB's recovery leaves after every edge (section Switch drive), the output node's capacitance and the output
+noise from short block runs at the same corner and mismatch sample, and reads both outputs over the first Nyquist
+zone. The wave bench checks the model against a transistor record: from its own block runs it predicts the
+whole circuit's 64-sample sine record, and the project's wave_model row holds the worst sample's difference to
+0.1 LSB at every corner. By this measure an ideal 8-bit converter reads 51.0 dB, since the output's
 hold takes about 1.1 dB of the quantization noise out of the first zone.
 
 The noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the
