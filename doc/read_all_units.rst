@@ -65,7 +65,8 @@ Results
 -------
 
 From ``make read-all READ_ALL_OUT=/tmp/readall/run2 READ_ALL_JOBS=4`` on 2026-12-20 (the tree of that day with
-the comparator's preamplifier and trtol 7 in the test reading), mismatch sample 1 at tt. All 15 units were read;
+the comparator's preamplifier and trtol 7 in the test reading, and the unit array as first drawn; the record has
+not been made again on the half-area array, the widened MP3 or the held VSB), mismatch sample 1 at tt. All 15 units were read;
 sample 2 was refused by the command, as intended, and signoff reported that run as failed.
 
 .. list-table::

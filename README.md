@@ -74,7 +74,7 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything (the logic netlists, the benches' stimulus and the unit array's GDS) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), then writes its plot to build/wave_tt.png; 7.3 CPU minutes on one core and 7.6 minutes of wall time, on 2026-12-20 |
+| `make` | builds everything (the logic netlists, the benches' stimulus, the unit array's GDS and its extraction, with the array's area, source-path and net-capacitance printouts) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), and the model's prediction of that record; it prints the two rows it measures (function_wave and wave_model) and the path of the plot it writes, build/wave_tt.png |
 | `make test` | runs the measurement code's tests (pytest), then `signoff run` whole on each configuration in signoff/ |
 
 Two more targets make records too long for CI, whose results are kept in doc/:
@@ -82,11 +82,12 @@ Two more targets make records too long for CI, whose results are kept in doc/:
 | Command | What it does |
 |---|---|
 | `make crossed` | runs each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (signoff/crossed/mitcas.toml, doc/crossed_corners.rst) |
-| `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); 121.5 CPU minutes, 37 minutes with four runs at once, on 2026-12-20 |
+| `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); 121.5 CPU minutes, 37 minutes with four runs at once, on 2026-12-20, on the array as first drawn: it has not been run on the half-area array |
 
 `make flow` runs the flow bench's script alone, into build/flow: the logic through the stock OpenROAD flow on sky130hd
-to a routed block, then its setup and hold slack over the slow and fast corners and its routing violations
-(doc/flow.rst). It took 7.4 CPU minutes on two cores on 2026-12-20.
+to a routed block, then its setup and hold slack over the slow and fast corners and its routing, antenna,
+max-slew, max-capacitance and max-fanout violations (doc/flow.rst). It took 4.9 CPU minutes of the flow's own on
+two cores on 2026-12-20.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Yosys
 (with read_slang), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
@@ -99,7 +100,7 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 |---|---|
 | cells/ | one leaf block a file, and cells/mitcas.spice, which wires them into the top |
 | rtl/, flow/ | the logic, its synthesis scripts, and the OpenROAD flow's design configuration, constraints and hooks |
-| layout/ | the unit array's layout script (doc/layout.rst) |
+| layout/ | the unit array's layout script (doc/layout.rst); scripts/array_geometry.py reads its GDS back for the geometry rows |
 | benches/ | one ngspice deck a bench; wave runs two (wave.sp and wave_supply.sp) through scripts/wave_bench.py; logic_bench.sv and logic_reset.sv are the logic's Icarus testbenches, run by scripts/logic_bench.py |
 | model/ | the measurement code (INL and DNL, SNDR and SFDR, dynamic records, the tester's count), the stimulus timing, and the error-and-noise model with the readers of its block runs (doc/model.rst) |
 | scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave, model and logic benches' commands and the plot scripts |
