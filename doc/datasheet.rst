@@ -329,7 +329,8 @@ Results
 -------
 
 Every figure below is from the ``signoff run`` of signoff/mitcas.toml and signoff/unit_array.toml that .ci/run
-made on a clean clone on 2026-12-20 (SIGNOFF PASS for both). "Extracted array" means the drawn unit array as
+made on a clean clone on 2026-12-20, restricted to two cores (SIGNOFF PASS for both). "Extracted array" means the
+drawn half-area unit array as
 Magic extracts it (capacitance only) with every other block as its schematic with estimated wire loads;
 "schematic" marks a bench of blocks without the array (the integrator and comparator, the unit driver). The model rows come from the
 error-and-noise model fed by block runs at the same corner and sample (doc/model.rst). The logic rows come from
@@ -345,51 +346,51 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - Source
    * - INL, DC, 256 codes, both outputs (inl)
      - 0.75 LSB
-     - 0.026 LSB (tt); 0.025 ss_cold, 0.020 ff_hot
+     - 0.030 LSB (ff_hot); 0.023 tt, 0.017 ss_cold
      - extracted array
    * - INL, ten mismatch samples at tt (inl_mismatch)
      - 0.75 LSB
-     - 0.164 LSB (sample 8)
+     - 0.166 LSB (sample 10)
      - extracted array
    * - DNL, DC (dnl)
      - 0.5 LSB
-     - 0.031 LSB (ff_hot)
+     - 0.036 LSB (ff_hot)
      - extracted array
    * - DNL, ten mismatch samples at tt (dnl_mismatch)
      - 0.5 LSB
-     - 0.174 LSB (sample 4)
+     - 0.130 LSB (sample 6)
      - extracted array
    * - Full-scale shift, AVDD 2.4 to 3.6 V (fs_vs_avdd)
      - 0.25 LSB
-     - 0.139 LSB (ss_cold)
+     - 0.140 LSB (ss_cold)
      - extracted array
    * - Stack margin beyond saturation, AVDD 2.4 V (headroom)
      - at least 100 mV
-     - 151.0 mV (ss_cold)
+     - 151.3 mV (ss_cold)
      - extracted array
-   * - Settling of a full-scale step to 0.5 LSB (settling)
+   * - Settling to 0.5 LSB, every step of both outputs (settling)
      - 40 ns
-     - 14.48 ns (ss_cold)
+     - 14.79 ns (ss_cold)
      - extracted array
    * - Supply current, AVDD plus DVDD, 20 MS/s sine (supply_current)
      - 2.7 mA
-     - 1.318 mA (tt)
+     - 1.415 mA (tt)
      - extracted array, kit-cell logic
    * - Whole circuit, 256-code ramp at 20 MS/s (function_ramp)
      - 1 LSB
-     - 0.013 LSB (tt)
+     - 0.023 LSB (tt)
      - extracted array
    * - Whole circuit, sine at 20 MS/s (function_wave)
      - 1 LSB
-     - 0.111 LSB (tt)
+     - 0.072 LSB (ss_cold)
      - extracted array
    * - Test reading against the DC difference, two samples (test_read)
      - 0.03 LSB
-     - 0.0178 LSB (ss_cold sample 1)
+     - 0.0063 LSB (ss_cold sample 1)
      - extracted array
    * - Active-cascode loop phase margin (acas_stability)
      - at least 60 deg
-     - 74.3 deg (ss_cold)
+     - 76.5 deg (ss_cold)
      - extracted array
    * - Integrator loop phase margin (integrator_stability)
      - at least 60 deg
@@ -397,23 +398,23 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - extracted array
    * - VSB loop phase margin (vsb_stability)
      - at least 60 deg
-     - 89.5 deg (ff_hot)
+     - 89.6 deg (ff_hot)
      - extracted array
    * - Start-up after a 10 us supply ramp (startup)
      - 20 us
-     - 10.03 us (ss_cold)
+     - 9.52 us (ss_cold)
      - extracted array
    * - SNDR, 1.030 MHz at 20 MS/s, three samples (sndr)
      - at least 47 dB
-     - 50.62 dB (ss_cold sample 3)
+     - 50.70 dB (ss_cold sample 3)
      - model
    * - SFDR, same tone, three samples (sfdr, stretch)
      - at least 60 dBc
-     - 66.54 dBc (ss_cold sample 3)
+     - 66.95 dBc (ss_cold sample 3)
      - model
    * - Model INL against transistor INL, two samples (model_agreement)
      - 0.1 LSB
-     - 0.024 LSB (ss_cold sample 2)
+     - 0.012 LSB (ss_cold sample 2)
      - model and extracted array
    * - Logic bench failures (logic_bench), checks (logic_bench_checks)
      - 0; at least 256
@@ -425,13 +426,13 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - RTL and synthesised netlist
    * - Setup slack, slow corner, 5 % derate (logic_setup)
      - at least 0 ns
-     - 2.966 ns
+     - 2.945 ns
      - routed logic
    * - Hold slack, fast corner, 5 % derate (logic_hold)
      - at least 0 ns
-     - 0.193 ns
+     - 0.190 ns
      - routed logic
-   * - Routing violations (logic_routed)
+   * - Routing, antenna, max-slew, max-capacitance and max-fanout violations (logic_routed)
      - 0
      - 0
      - routed logic
@@ -447,11 +448,11 @@ Rows of the project's own, in the same run:
      - Source
    * - Full scale over reference against 255/8 (fs_ratio)
      - 2 %
-     - 0.045 % (ff_hot)
+     - 0.049 % (ff_hot)
      - extracted array
-   * - Stack margin, AVDD 2.4 V, fast, 125 C, low resistors (headroom_fast)
+   * - Stack margin, AVDD 2.4 V, fast, 125 C, low resistors, ten samples (headroom_fast)
      - at least 100 mV
-     - 105.7 mV (ff_hot)
+     - 126.8 mV (ff_hot sample 3)
      - extracted array
    * - Integrator summing node at the top count (integrator_range)
      - 5 mV
@@ -459,16 +460,44 @@ Rows of the project's own, in the same run:
      - schematic
    * - Power-up, 1 us AVDD ramp: switch sources, IOUTP, AVDD current (power_up rows)
      - 1.8 V, 1.8 V, 2.7 mA
-     - 1.29 V, 0.72 V, 1.63 mA (ss_cold)
+     - 1.27 V, 0.62 V, 1.40 mA (ss_cold)
      - extracted array
    * - Retiming hold margin (retiming_hold)
      - at least 300 ps
      - 658 ps (tt)
      - schematic
+   * - Switch source rise on an edge (switch_node_rise)
+     - 50 mV
+     - 26.1 mV (ss_cold)
+     - schematic
+   * - SDO driver delay into 5 pF (sdo_delay)
+     - 5 ns
+     - 3.14 ns (ss_cold)
+     - schematic
+   * - IOUTP's tail 60 ns after a full-scale rise (settle_tail)
+     - 0.1 LSB
+     - 0.052 LSB (ss_cold)
+     - extracted array
+   * - Model's prediction of the sine record against the transistors (wave_model)
+     - 0.1 LSB
+     - 0.012 LSB (ff_hot)
+     - model and extracted array
    * - Unit current match of the drawn array, ten samples (unit_match)
      - 0.113 LSB
-     - 0.081 LSB (sample 10)
+     - 0.079 LSB (sample 5)
      - extracted array
+   * - Drawn area of the unit array, from LVS (area)
+     - 55,000 um²
+     - 52,054 um²
+     - layout
+   * - INL from the drawn MP1 gates under 1 %/mm gradients (gradient_inl)
+     - 0.10 LSB
+     - 0.0033 LSB
+     - layout
+   * - Worst unit centroid's distance from the array's centre (centroid_offset)
+     - 1 um
+     - 0.0000 um
+     - layout
 
 Corners: tt is typical, 3.3 V, 27 C; ss_cold is slow, 2.4 V, -40 C, DVDD 1.6 V; ff_hot is fast, 3.6 V, 125 C,
 DVDD 1.95 V. Settling is read where the output last crosses the band's edge, between simulation points. Supply
@@ -484,6 +513,6 @@ transistors.
 .. image:: plots/spectrum_tt_sample_3.png
    :alt: the model's IOUTP spectrum, tt, mismatch sample 3
 
-The spectrum is from ``signoff sim signoff/mitcas.toml model --corner tt --samples 3`` on 2026-12-20 (SNDR
-50.77 dB at sample 3, as in the CI run); the layout is in doc/layout.rst. scripts/plot_datasheet.py writes every
+The plots are from the same CI run (the spectrum from model at tt, sample 3, SNDR 50.82 dB); the layout is in
+doc/layout.rst. scripts/plot_datasheet.py writes every
 plot from the run folders named.
