@@ -400,3 +400,18 @@ simulations at once on eight cores (``make test`` now passes ``-j`` of half the 
 5.0 to 5.4, 2.3 to 2.7, 6.6 to 10.4 and 21.0 at eight at once before. The whole .ci/run took 244 minutes of user
 CPU time (README, simulation cost), where the CI run before took about 335 CPU minutes of ngspice time without
 the model, model_agree, the logic benches and the flow.
+
+On two cores
+------------
+
+The CI run of 2026-12-20 with the half-area array, the widened MP3, the held VSB, headroom_fast's ten samples and
+the wave bench's model comparison ran on two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone, two
+simulations at once). It passed in 150 minutes of wall time, over CI's 120, and about 275 CPU minutes, of which
+the decks' own profiles and the flow give 259: test_read 14.4 to 17.4 minutes a run, dc_linearity 3.6 to 4.5,
+settle 1.7 to 1.9, wave 6.5 to 9.9, model 1.2 to 2.3, model_agree 3.8 to 4.6 and ramp 19.1. The earlier tree,
+run on the same day on a free core (``signoff sim signoff/mitcas.toml settle --corner tt`` and
+``signoff sim signoff/mitcas.toml test_read --corner tt``), took 2.23 minutes for settle at tt and 19.2 and 18.6
+minutes for test_read at tt, against 1.89, 17.4 and 16.4 for this tree, and 1.4 to 1.5 and 13.8 to 15.8 in the
+CI run above. The change made each run cheaper, so the total moved with the machine, and on the standard
+two-core machine this sign-off does not land within CI's limit. The test integration with gated clocks and the
+other levers of the plan's next stage are the cure; none is built yet.
