@@ -412,6 +412,7 @@ settle 1.7 to 1.9, wave 6.5 to 9.9, model 1.2 to 2.3, model_agree 3.8 to 4.6 and
 run on the same day on a free core (``signoff sim signoff/mitcas.toml settle --corner tt`` and
 ``signoff sim signoff/mitcas.toml test_read --corner tt``), took 2.23 minutes for settle at tt and 19.2 and 18.6
 minutes for test_read at tt, against 1.89, 17.4 and 16.4 for this tree, and 1.4 to 1.5 and 13.8 to 15.8 in the
-CI run above. The change made each run cheaper, so the total moved with the machine, and on the standard
-two-core machine this sign-off does not land within CI's limit. The test integration with gated clocks and the
+CI run above. The change made those two benches cheaper, so the total moved with the machine rather than with
+the design (the other benches were not compared on the same day), and on the standard two-core machine this
+sign-off does not land within CI's limit. The test integration with gated clocks and the
 other levers of the plan's next stage are the cure; none is built yet.
