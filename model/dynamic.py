@@ -8,6 +8,7 @@ from .measure import BadInput, line_errors, read_table
 
 STEP_SHARE = 0.9
 
+
 def window_means(time, value, windows):
     """Mean of a waveform over each (start, stop) window, by the trapezoid rule on its own points."""
     starts, stops = windows
