@@ -37,7 +37,7 @@ xbuffer18 pattern18 0 0 drive drive data18 sky130_fd_sc_hd__buf_2
 xbufferhigh drive 0 0 drive drive high sky130_fd_sc_hd__buf_4
 xbufferlow 0 0 0 drive drive low sky130_fd_sc_hd__buf_4
 
-xdut avdd dvdd 0 iref high data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 data16 data17 data18 low low low low low low low low low low low low low low low low low high ioutp ioutn cmp mitcas_core
+xdut avdd dvdd 0 iref high low data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 data16 data17 data18 low low low low low low low low low low low low low low low low low high ioutp ioutn cmp mitcas_core
 
 * outputs, 500 ohm || 4 pF each
 vsensep ioutp loadp 0

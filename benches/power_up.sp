@@ -16,7 +16,7 @@ cref iref 0 50p
 * code 255 with the latches transparent, so every unit steers to IOUTP
 xbufferhigh dvdd 0 0 dvdd dvdd high sky130_fd_sc_hd__buf_4
 xbufferlow 0 0 0 dvdd dvdd low sky130_fd_sc_hd__buf_4
-xdut avdd dvdd 0 iref high high high high high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low low low high ioutp ioutn cmp mitcas_core
+xdut avdd dvdd 0 iref high low high high high high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low low low high ioutp ioutn cmp mitcas_core
 
 * outputs, 500 ohm || 4 pF each
 rloadp ioutp 0 500

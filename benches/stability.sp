@@ -15,7 +15,7 @@ cref iref 0 50p
 xbufferhigh drive 0 0 drive drive high sky130_fd_sc_hd__buf_4
 xbufferlow 0 0 0 drive drive low sky130_fd_sc_hd__buf_4
 
-xdut avdd dvdd 0 iref high high high high high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low low low high ioutp ioutn cmp acas acasr amp vint vsb vsbs mitcas_analog
+xdut avdd dvdd 0 iref high low high high high high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low low low high ioutp ioutn cmp acas acasr amp vint vsb vsbs mitcas_analog
 
 * outputs, 500 ohm || 4 pF each
 rloadp ioutp 0 500

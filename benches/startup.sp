@@ -20,12 +20,12 @@ crefsteady irefsteady 0 50p
 * code 255 with the latches transparent, driven from the ramping logic supply
 xbufferhigh dvdd 0 0 dvdd dvdd high sky130_fd_sc_hd__buf_4
 xbufferlow 0 0 0 dvdd dvdd low sky130_fd_sc_hd__buf_4
-xdut avdd dvdd 0 iref high high high high high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low low low high ioutp ioutn cmp mitcas_core
+xdut avdd dvdd 0 iref high low high high high high high high high high high high high high high high high high high high high low low low low low low low low low low low low low low low low low high ioutp ioutn cmp mitcas_core
 
 * reference copy at full supply, clock held high, code 255
 xbufferhighsteady dvddsteady 0 0 dvddsteady dvddsteady highsteady sky130_fd_sc_hd__buf_4
 xbufferlowsteady 0 0 0 dvddsteady dvddsteady lowsteady sky130_fd_sc_hd__buf_4
-xreference avddsteady dvddsteady 0 irefsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady highsteady refp refn refcmp mitcas_core
+xreference avddsteady dvddsteady 0 irefsteady highsteady lowsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady highsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady lowsteady highsteady refp refn refcmp mitcas_core
 
 * outputs, 500 ohm || 4 pF each
 rloadp ioutp 0 500

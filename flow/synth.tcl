@@ -3,6 +3,7 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set output $::env(LOGIC_BUILD)/mitcas_logic.v
 
+read_liberty -lib $liberty
 read_slang rtl/mitcas_logic.sv
 
 # keep the binary phase code, since one-hot recoding leaves codes outside the reset path

@@ -6,7 +6,9 @@ module mitcas_logic (
     output logic [19:0] data,
     output logic [15:0] tsel,
     output logic        irst,
-    output logic        sdo
+    output logic        sdo,
+    output logic        dclk,
+    output logic        cclk
 );
 
     typedef enum logic [2:0] {
@@ -145,8 +147,28 @@ module mitcas_logic (
 
     // irst on the rising edge
     // irst is launched with the latch edge, one clock after its phase as the
-    // data are, so the integration window is exactly 64 periods
+    // data are, so the integration window is exactly 64 periods; it is held
+    // inverted so that the zero state of every flop has the integrator in reset
+    logic integrating;
     always_ff @(posedge clk)
-        irst <= !(phase == INTEGRATE || phase == DEINTEGRATE || phase == SHIFT);
+        integrating <= phase == INTEGRATE || phase == DEINTEGRATE || phase == SHIFT;
+    assign irst = !integrating;
+
+    // gated clocks
+    // dclk runs every clock in normal mode and in test mode only on the edges
+    // that take a new word, so the integration sees no driver edge; the enable
+    // comes from the falling edge that launches the word
+    logic dclk_enable;
+    always_ff @(negedge clk)
+        dclk_enable <= !test_sync || test_data != data || test_select != tsel;
+
+    sky130_fd_sc_hd__dlclkp_4 dclk_gate (.CLK(clk), .GATE(dclk_enable), .GCLK(dclk));
+
+    // cclk runs through de-integration only; it starts two clocks ahead, so the
+    // decision that the first count test reads was taken in this conversion
+    logic cclk_enable;
+    assign cclk_enable = test_sync && ((phase == INTEGRATE && timer >= 6'd62) || phase == DEINTEGRATE);
+
+    sky130_fd_sc_hd__dlclkp_1 cclk_gate (.CLK(clk), .GATE(cclk_enable), .GCLK(cclk));
 
 endmodule

@@ -4,8 +4,10 @@ import sys
 from pathlib import Path
 
 PORTS = ["DVDD", "VSS", "CLK", "TEST", *(f"D{bit}" for bit in range(8)), "CMP", *(f"DATA{bit}" for bit in range(20)),
-         *(f"TSEL{bit}" for bit in range(16)), "IRST", "SDO"]
+         *(f"TSEL{bit}" for bit in range(16)), "IRST", "SDO", "DCLK", "CCLK"]
 GATES = {"$_AND_": "and", "$_NAND_": "nand", "$_OR_": "or", "$_NOR_": "nor", "$_XOR_": "xor", "$_XNOR_": "xnor"}
+# the clock gates' output stages: dclk leaves through a four-times gate, as in the kit-cell netlist
+DRIVES = {"DCLK": "sky130_fd_sc_hd__buf_4"}
 MODELS = """.model logic_event_input adc_bridge(in_low={0.45 * dvdd} in_high={0.55 * dvdd} rise_delay=1p fall_delay=1p)
 .model logic_event_output dac_bridge(out_low=0 out_high={dvdd} t_rise=0.3n t_fall=0.3n)
 .model logic_event_and d_and(rise_delay=20p fall_delay=20p)
@@ -16,6 +18,7 @@ MODELS = """.model logic_event_input adc_bridge(in_low={0.45 * dvdd} in_high={0.
 .model logic_event_xnor d_xnor(rise_delay=20p fall_delay=20p)
 .model logic_event_not d_inverter(rise_delay=20p fall_delay=20p)
 .model logic_event_flop d_dff(clk_delay=100p rise_delay=100p fall_delay=100p ic=0)
+.model logic_event_latch d_dlatch(data_delay=100p enable_delay=100p set_delay=100p reset_delay=100p rise_delay=100p fall_delay=100p ic=0)
 .model logic_event_low d_pulldown
 .model logic_event_high d_pullup"""
 
@@ -54,11 +57,20 @@ def convert(module):
                     lines.append(f"aclock{len(inverted)} {clock} {inverted[clock]} logic_event_not")
                 clock = inverted[clock]
             lines.append(f"aflop{index} {wires['D']} {clock} null null {wires['Q']} null logic_event_flop")
+        elif kind.startswith("sky130_fd_sc_hd__dlclkp_"):
+            # the kit's clock gate: a latch open while the clock is low, and a gate
+            clock = wires["CLK"]
+            if clock not in inverted:
+                inverted[clock] = f"{clock}_falling"
+                lines.append(f"aclock{len(inverted)} {clock} {inverted[clock]} logic_event_not")
+            lines.append(f"alatch{index} {wires['GATE']} {inverted[clock]} null null n_gate{index} null logic_event_latch")
+            lines.append(f"agate{index} [n_gate{index} {clock}] {wires['GCLK']} logic_event_and")
         else:
             raise SystemExit(f"error: no event model for cell {kind}")
     lines.append(f"aoutputs [{' '.join(n for _, n in outputs)}] [{' '.join('drive_' + p for p, _ in outputs)}] logic_event_output")
     for port, _ in outputs:
-        lines.append(f"xbuffer_{port} drive_{port} VSS VSS DVDD DVDD {port} sky130_fd_sc_hd__buf_2")
+        cell = DRIVES.get(port, "sky130_fd_sc_hd__buf_2")
+        lines.append(f"xbuffer_{port} drive_{port} VSS VSS DVDD DVDD {port} {cell}")
     return lines
 
 

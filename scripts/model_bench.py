@@ -61,7 +61,8 @@ def sensed_netlist(folder):
 
 def common_lines(top, clocked=True):
     """Supplies, reference, buffered unit bits and clock, and the top; pattern and clock sources come apart.
-    Unclocked, CLK is held high, so the unit latches are transparent."""
+    Unclocked, the drivers' clock is held high, so the unit latches are transparent; the comparator's clock is
+    held low, as outside test mode."""
     bits = " ".join(f"data{index}" for index in range(OUTPUT_UNITS))
     lines = ["* supplies; the tester's drivers have their own", "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
              "vdrive drive 0 {dvdd}", "", "* reference, 31.25 uA Norton source", "iref 0 iref 31.25u",
@@ -72,7 +73,7 @@ def common_lines(top, clocked=True):
     lines += ["", "* master off, test selects low, integrator in reset",
               "xbufferhigh drive 0 0 drive drive high sky130_fd_sc_hd__buf_4",
               "xbufferlow 0 0 0 drive drive low sky130_fd_sc_hd__buf_4", "",
-              f"xdut avdd dvdd 0 iref {'clk' if clocked else 'high'} {bits} low {' '.join(['low'] * 16)} high ioutp ioutn cmp {top}", ""]
+              f"xdut avdd dvdd 0 iref {'clk' if clocked else 'high'} low {bits} low {' '.join(['low'] * 16)} high ioutp ioutn cmp {top}", ""]
     return lines
 
 

@@ -12,7 +12,7 @@ PORT_ORDER = (
     + ["CMP"]
     + [f"DATA{i}" for i in range(20)]
     + [f"TSEL{i}" for i in range(16)]
-    + ["IRST", "SDO"]
+    + ["IRST", "SDO", "DCLK", "CCLK"]
 )
 
 # output ports that leave the block through a kit cell of their own; none since sdo_driver drives the pin
