@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # ran each about twice as long as alone; a machine of two cores runs two
 SIGNOFF_JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 3 ]; then echo $$((cores / 2)); else echo $$cores; fi)
 
-.PHONY: all build run test clean stimulus layout crossed read-all flow
+.PHONY: all build run test clean stimulus layout crossed read-all read-samples flow
 
 all: build run
 
@@ -70,6 +70,18 @@ read-all: build
 	cat $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
 	grep -q "^units_read = 15$$" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
 	! grep -q "^error" $(READ_ALL_OUT)/spec/read_all/tt_sample_1/command.log
+
+# eight mismatch samples of the project's own seed read in test mode at ff_hot and ss_cold, READ_SAMPLES_JOBS
+# ngspice runs at once; not in CI. signoff sim's verdict is left to the table, which lists every reading and
+# fails on a miss or a run that left no reading
+READ_SAMPLES_OUT ?= build/read_samples
+READ_SAMPLES_SEED ?= 7
+READ_SAMPLES_JOBS ?= 4
+read-samples: build
+	rm -rf $(READ_SAMPLES_OUT)
+	-$(SIGNOFF) sim signoff/mitcas.toml test_read --corner ff_hot,ss_cold --samples 8 --seed $(READ_SAMPLES_SEED) \
+		--out $(READ_SAMPLES_OUT) -j $(READ_SAMPLES_JOBS) > $(READ_SAMPLES_OUT).log 2>&1
+	$(PYTHON) scripts/read_samples.py $(READ_SAMPLES_OUT) --runs 16
 
 # the logic through the stock OpenROAD flow on sky130hd to a routed design; prints its slack and violations
 flow:

@@ -41,10 +41,16 @@ csdo sdo 0 5p
 set wr_singlescale
 * ngspice cuts trtol to 1 for the whole circuit once a gate model is in it; keep its default
 set xtrtol=7
-save v(ioutp) v(clk) v(ioutn) v(dvdd) v(xdut.xcore.vsb)
+save v(ioutp) v(clk) v(ioutn) v(dvdd) v(xdut.xcore.vsb) v(xdut.xcore.xanalog.tsum)
 run
 rusage all
 wrdata settle.txt v(ioutp) v(clk) v(ioutn)
+
+* the test path at rest through the warm-up, since TSUM reaches the outputs through the off test switches
+meas tran tsum_high max v(xdut.xcore.xanalog.tsum) from=0 to=295n
+meas tran tsum_low min v(xdut.xcore.xanalog.tsum) from=0 to=295n
+let tsum_warmup_mv = (tsum_high - tsum_low) * 1000
+print tsum_warmup_mv
 
 * VSB's droop at the full-scale rise, against its level before it
 meas tran logic_v avg v(dvdd) from=20n to=45n

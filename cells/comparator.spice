@@ -4,28 +4,35 @@
 xpbias pbias pbias DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrbias pbias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=440
 
-* preamplifier: it takes the latch's kickback, which would otherwise reach VINT and VCM through
-* impedances that differ, so the decision would follow the kick and not the input
-* twice the bias current; long for matching with the diode
+* two preamplifier stages: the latch must see tens of millivolts for a quarter count at the input (1.7 mV),
+* since its decision on a smaller imbalance follows its own regeneration and the last decision. One stage
+* gave a gain of 3.5 to 4, and counts at ff_hot moved by a clock either way
+* tails of twice the bias current; long for matching with the diode
 xppt ptail pbias DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpst stail pbias DVDD DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, lvt for the 0.4 V common mode; weak inversion, gm about 70 uS a side
-xppinp an VINP ptail DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xppinn ap VINN ptail DVDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* first stage, lvt for the 0.4 V common mode; w = 16 um keeps both pairs in weak inversion for gain
+xppinp an VINP ptail DVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xppinn ap VINN ptail DVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* loads, half the bias resistor: outputs sit at half of DVDD less the diode's Vsg (0.37 to 0.72 V),
-* inside the latch pair's input range, and the gain is about 14
+* loads, half the bias resistor: outputs sit at half of DVDD less the diode's Vsg (0.23 to 0.41 V)
 xrlp an VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
 xrln ap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
+
+* second stage on the first's outputs, alike; bp rises with VINP
+xpsinp bn ap stail DVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpsinn bp an stail DVDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrsp bn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
+xrsn bp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
 
 * clocked tail, evaluates while CLK is low
 * long tail slows the first phase, so the input pair integrates before the latch regenerates
 xpt tail CLK DVDD DVDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair on the preamplifier's outputs; ap rises with VINP
+* input pair on the preamplifier's outputs
 * half the width of a pair driven straight from VINT, since the gain ahead divides its offset
-xpinp p1 ap tail DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpinn p2 an tail DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpinp p1 bp tail DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpinn p2 bn tail DVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pair, the side of the lower input rises first
 xpx1 x1 x2 p1 DVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -63,6 +63,11 @@ def output_edges(count):
     return np.array([edge(WARMUP + k + 1) for k in range(count)])
 
 
+def warmup_stop():
+    """End of the warm-up at code 0: a few nanoseconds before the clock edge that passes the record's first code."""
+    return output_edges(1)[0] - 5e-9
+
+
 def stop_time(count):
     return edge(WARMUP + count + 2)
 

@@ -89,3 +89,11 @@ def test_settle_tail_windows_follow_the_stimulus():
     assert float(before[2]) * 1e-9 < rise
     held = float(re.search(r"(?m)^let held = rise_edge \+ (\d+)n$", text)[1]) * 1e-9
     assert rise + held < fall - stimulus.PERIOD / 2
+
+
+def test_settle_warmup_window_ends_before_the_first_step():
+    text = deck("settle")
+    stops = re.findall(r"(?m)^meas tran tsum_\w+ \w+ v\(xdut\.xcore\.xanalog\.tsum\) from=0 to=(\d+)n$", text)
+    assert len(stops) == 2 and len(set(stops)) == 1
+    assert float(stops[0]) * 1e-9 == pytest.approx(stimulus.warmup_stop(), abs=1e-12)
+    assert stimulus.warmup_stop() < stimulus.output_edges(1)[0]
