@@ -6,11 +6,13 @@
     wire  [15:0] tsel;
     wire         irst;
     wire         sdo;
+    wire         dclk;
+    wire         cclk;
 
     // the synthesised netlist splits every bus into bits
 `ifdef NETLIST
     mitcas_logic dut (
-        .clk(clk), .test(test), .cmp(cmp), .irst(irst), .sdo(sdo),
+        .clk(clk), .test(test), .cmp(cmp), .irst(irst), .sdo(sdo), .dclk(dclk), .cclk(cclk),
         .\d[0] (d[0]), .\d[1] (d[1]), .\d[2] (d[2]), .\d[3] (d[3]),
         .\d[4] (d[4]), .\d[5] (d[5]), .\d[6] (d[6]), .\d[7] (d[7]),
         .\data[0] (data[0]), .\data[1] (data[1]), .\data[2] (data[2]), .\data[3] (data[3]),

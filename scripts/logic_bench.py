@@ -22,13 +22,15 @@ def check_icarus():
 
 
 def sources(view, rtl):
-    """Files and defines of one view: the RTL, or the synthesised netlist on the kit's functional cell models."""
+    """Files and defines of one view on the kit's functional cell models: the RTL, which instantiates the kit's
+    clock gates, or the synthesised netlist."""
+    models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
+    defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
     if view == "rtl":
-        return [Path(rtl)], []
+        return [*models, Path(rtl)], defines
     if not NETLIST.exists():
         raise SystemExit(f"error: {NETLIST} is missing; run make logic")
-    files = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v", NETLIST]
-    return files, ["-DNETLIST", "-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
+    return [*models, NETLIST], ["-DNETLIST", *defines]
 
 
 def read_figures(text, names, where):
