@@ -11,6 +11,7 @@ module logic_bench;
     localparam int CLOCK_LIMIT = 50000;
     localparam int REPORT_LIMIT = 20;
     localparam int NO_POSITION = -100;
+    localparam real COMPARATOR_DELAY = 3.0;
 
     typedef enum {NONE, SETUP, INTEGRATE, DEINTEGRATE, SHIFT} phase_t;
 
@@ -40,6 +41,17 @@ module logic_bench;
     bit [15:0] model_tsel = '0;
     bit        model_irst = 1;
     bit        model_sdo = 0;
+    int        launch_low;
+    bit [7:0]  launch_code;
+
+    // gated clocks, and what the unit latches hold by the model
+    bit        dclk_next = 1;
+    bit        dclk_due = 0;
+    bit        cclk_due = 0;
+    bit [19:0] model_unit_data = '0;
+    bit [15:0] model_unit_tsel = '0;
+    int        dclk_rises = 0;
+    int        cclk_rises = 0;
 
     // stimulus plans
     int        unit_plan[$];
@@ -57,7 +69,9 @@ module logic_bench;
     bit [7:0]  frame;
     bit        last_sdo = 0;
 
-    // what the unit latches take
+    // the unit latches on dclk
+    logic [19:0] unit_data;
+    logic [15:0] unit_tsel;
     logic [19:0] held_data;
     logic [15:0] held_tsel;
     bit [255:0]  decoded = '0;
@@ -136,9 +150,19 @@ module logic_bench;
         end
     endtask
 
-    // rising edge: irst from the clock that ends, then the sequencer on the synchronized TEST it saw
+    // rising edge: irst and the gated clocks from the clock that ends, then the sequencer on the synchronized
+    // TEST it saw
     task automatic model_rise();
         model_irst = !(phase == INTEGRATE || phase == DEINTEGRATE || phase == SHIFT);
+
+        // a clock gate passes the clock whose enable held through the low phase before it
+        cclk_due = test_second
+                   && ((phase == INTEGRATE && phase_clock >= INTEGRATE_CLOCKS - 2) || phase == DEINTEGRATE);
+        dclk_due = dclk_next;
+        if (dclk_due) begin
+            model_unit_data = model_data;
+            model_unit_tsel = model_tsel;
+        end
 
         if (!test_second) begin
             running = 0;
@@ -205,6 +229,11 @@ module logic_bench;
         end
 
         model_sdo = phase == SHIFT && (phase_clock == 0 || count[8 - phase_clock]);
+
+        // dclk every clock in normal mode, and in test mode for a word the latches do not hold
+        dclk_next = !test_second || model_data != model_unit_data || model_tsel != model_unit_tsel;
+        launch_low = test_second ? -1 : low_clocks;
+        launch_code = code;
     endtask
 
     // a tester sampling SDO on rising edges: a 1 after a 0 starts a frame of eight bits
@@ -239,40 +268,79 @@ module logic_bench;
                             data, tsel, irst, sdo, model_data, model_tsel, model_irst, model_sdo));
     endtask
 
-    // a tsel moves only while its unit's latched bit is 0, and no unit outside the test steers out
+    // high phase: each gated clock high exactly when due; low phase: both low, one rise at most, and only if due
+    task automatic check_clocks(input bit high);
+        if (checking && high)
+            check(dclk === dclk_due && cclk === cclk_due,
+                  $sformatf("%s clock %0d, high phase: dclk %b cclk %b, due %b %b", phase.name(), phase_clock,
+                            dclk, cclk, dclk_due, cclk_due));
+        if (checking && !high)
+            check(dclk === 1'b0 && cclk === 1'b0 && dclk_rises == dclk_due && cclk_rises == cclk_due,
+                  $sformatf("%s clock %0d, low phase: dclk %b cclk %b, rises %0d %0d, due %b %b", phase.name(),
+                            phase_clock, dclk, cclk, dclk_rises, cclk_rises, dclk_due, cclk_due));
+        if (!high) begin
+            dclk_rises = 0;
+            cclk_rises = 0;
+        end
+    endtask
+
+    // as the latches close: they hold the model's word, a tsel moves only while its unit's latched bit is 0,
+    // and no unit outside the test steers out
     task automatic check_latched();
         logic [15:0] unit_bits;
 
         if (checking && clocks > 5) begin
-            unit_bits = {data[18], data[14:0]};
-            if (tsel !== held_tsel)
-                check((({held_data[18], held_data[14:0]} | unit_bits) & (tsel ^ held_tsel)) == '0,
-                      $sformatf("tsel %h to %h with unit bits %h to %h", held_tsel, tsel,
+            check(unit_data === model_unit_data && unit_tsel === model_unit_tsel,
+                  $sformatf("latches hold data %h tsel %h, model %h %h", unit_data, unit_tsel,
+                            model_unit_data, model_unit_tsel));
+            unit_bits = {unit_data[18], unit_data[14:0]};
+            if (unit_tsel !== held_tsel)
+                check((({held_data[18], held_data[14:0]} | unit_bits) & (unit_tsel ^ held_tsel)) == '0,
+                      $sformatf("tsel %h to %h with unit bits %h to %h", held_tsel, unit_tsel,
                                 {held_data[18], held_data[14:0]}, unit_bits));
-            if (tsel !== '0)
-                check((unit_bits & ~tsel) == '0 && data[17:15] == 3'b000,
-                      $sformatf("data %h outside tsel %h", data, tsel));
-            if (!test_second && low_clocks >= 2 && data === model_data)
-                decoded[code] = 1'b1;
+            if (unit_tsel !== '0)
+                check((unit_bits & ~unit_tsel) == '0 && unit_data[17:15] == 3'b000,
+                      $sformatf("data %h outside tsel %h", unit_data, unit_tsel));
+            if (launch_low >= 2 && unit_data === decode(launch_code))
+                decoded[launch_code] = 1'b1;
         end
-        held_data = data;
-        held_tsel = tsel;
-        seen_data.push_back(data);
-        seen_tsel.push_back(tsel);
-        seen_low.push_back(test_second ? -1 : low_clocks);
-        seen_normal.push_back(decode(code));
+        held_data = unit_data;
+        held_tsel = unit_tsel;
+        seen_data.push_back(unit_data);
+        seen_tsel.push_back(unit_tsel);
+        seen_low.push_back(launch_low);
+        seen_normal.push_back(decode(launch_code));
     endtask
 
-    // the comparator decides on rising edges, m clocks after the swap; elsewhere the sequencer must ignore it
-    task automatic drive_cmp();
+    // the comparator's decision: high until the trip, m clocks after the swap, from the last 8 clocks of
+    // integration to the end of the conversion; elsewhere random
+    function automatic bit decision();
         int swap_tick = SETUP_CLOCKS + INTEGRATE_CLOCKS + 1;
 
-        if (running && tick >= SETUP_CLOCKS + INTEGRATE_CLOCKS - 8
-                && tick < SETUP_CLOCKS + INTEGRATE_CLOCKS + deintegrate_clocks)
-            cmp = tick - swap_tick < trip;
-        else
-            cmp = $random(seed);
-    endtask
+        if (running && tick >= SETUP_CLOCKS + INTEGRATE_CLOCKS - 8)
+            return tick - swap_tick < trip;
+        return $random(seed);
+    endfunction
+
+    // the comparator decides a few nanoseconds after each falling edge of cclk and holds its decision otherwise
+    always @(negedge cclk)
+        cmp <= #COMPARATOR_DELAY decision();
+
+    // the unit latches, transparent while dclk is high
+    always @(dclk, data, tsel)
+        if (dclk === 1'b1) begin
+            unit_data = data;
+            unit_tsel = tsel;
+        end else if (dclk !== 1'b0) begin
+            unit_data = 'x;
+            unit_tsel = 'x;
+        end
+
+    always @(posedge dclk)
+        dclk_rises++;
+
+    always @(posedge cclk)
+        cclk_rises++;
 
     // random codes with at least one thermometer unit, and the planned unit on the edge that starts setup
     task automatic drive_d();
@@ -318,16 +386,17 @@ module logic_bench;
         end
 
         #0.5 move_test(0);
-        #4.5 drive_cmp();
-        #5 drive_d();
+        #9.5 drive_d();
         #2.5 move_test(1);
         #11.5 compare("before the falling edge");
+        check_clocks(1);
+        check_latched();
         #1 clk = 1'b0;
         model_fall();
         move_test(2);
         #12.5 move_test(3);
         #11.5 compare("before the rising edge");
-        check_latched();
+        check_clocks(0);
         #0.5 move_test(4);
         #0.5;
     endtask
