@@ -3,7 +3,7 @@
 module logic_reset;
 
     localparam int RESET_CLOCKS = 4;
-    localparam int OUTPUT_BITS = 38;
+    localparam int OUTPUT_BITS = 40;
     localparam int REPORT_LIMIT = 10;
 
     `include "logic_dut.svh"
@@ -23,13 +23,13 @@ module logic_reset;
     endfunction
 
     task automatic inspect(input string moment);
-        int found = unknown({data, tsel, irst, sdo});
+        int found = unknown({data, tsel, irst, sdo, dclk, cclk});
 
         checked_bits += OUTPUT_BITS;
         unknown_bits += found;
         if (found && reports++ < REPORT_LIMIT)
-            $display("%0d unknown at %0t %s: data %b tsel %b irst %b sdo %b", found, $realtime, moment,
-                     data, tsel, irst, sdo);
+            $display("%0d unknown at %0t %s: data %b tsel %b irst %b sdo %b dclk %b cclk %b", found, $realtime,
+                     moment, data, tsel, irst, sdo, dclk, cclk);
     endtask
 
     // d changes after the rising edge; outputs are read just before each edge
@@ -49,7 +49,7 @@ module logic_reset;
         void'($value$plusargs("reset_clocks=%d", reset_clocks));
 
         // flops start unknown, or the test proves nothing
-        #1 if (unknown({data, tsel, irst, sdo}) == 0)
+        #1 if (unknown({data, tsel, irst, sdo, dclk, cclk}) == 0)
             $fatal(1, "every output known before the first clock edge");
         #24;
 
