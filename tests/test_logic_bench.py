@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -51,6 +52,16 @@ def test_bench_refuses_tsels_cleared_before_the_unit_bits(tmp_path):
     rtl = slipped(tmp_path,
                   ("data <= quiet[1] ? normal_data : '0;", "data <= quiet[1] ? normal_data : quiet[0] ? '0 : data;"),
                   ("tsel <= quiet[0] ? '0 : tsel;", "tsel <= '0;"))
+    assert bench_failures(tmp_path, rtl) > 0
+
+
+@pytest.mark.parametrize("fault", ["tsel_cleared_with_data", "cclk_enable_late"])
+def test_bench_refuses_the_planted_fault(tmp_path, fault):
+    rtl = tmp_path / logic_bench.RTL.relative_to(logic_bench.ROOT)
+    rtl.parent.mkdir()
+    rtl.write_text(logic_bench.RTL.read_text())
+    with open(Path("tests", "faults", f"{fault}.patch")) as patch:
+        subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path)], stdin=patch, check=True)
     assert bench_failures(tmp_path, rtl) > 0
 
 
