@@ -17,6 +17,9 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# the gated clocks leave through their clock gates alone
+export PRE_GLOBAL_PLACE_TCL = $(MITCAS_ROOT)/flow/clock_ports.tcl
+
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
