@@ -57,6 +57,8 @@ Flow settings
      - 40 %, 0.6
    * - SYNTH_ARGS
      - -nofsm, so the phase register keeps its binary code as in the transistor netlists
+   * - PRE_GLOBAL_PLACE_TCL
+     - ``flow/clock_ports.tcl``, which keeps the port buffering off dclk and cclk (Gated clocks, below)
 
 The flow synthesises the RTL with its own Yosys script, so its netlist is not the one that ``flow/synth.tcl``
 gives the transistor benches. Synthesis maps onto the typical Liberty, and every later step times the slow
@@ -67,7 +69,9 @@ Constraints
 
 The clock is 50 ns (20 MHz) on clk. Every cell and net delay is derated by 5 %, early and late. Every input is
 driven by a sky130_fd_sc_hd__buf_4, as in the benches. Each output to the analog blocks carries 30 fF (the
-hold-delay gates of a unit driver, about 11 fF, and its route), and sdo the datasheet's 5 pF.
+hold-delay gates of a unit driver, about 11 fF, and its route), sdo 30 fF (sdo_driver's input and its route),
+dclk 0.2 pF (120 fF of route and the 20 latches' clock inputs, about 4 fF each) and cclk 30 fF (15 fF of route
+and the comparator's clock gates).
 
 .. list-table::
    :header-rows: 1
@@ -82,13 +86,14 @@ hold-delay gates of a unit driver, about 11 fF, and its route), and sdo the data
      - A fifth of the clock is budgeted for the host. The test input has no hold check, since a two-flop
        synchronizer takes it.
    * - cmp
-     - the comparator, after the falling edge
-     - input delay 20 ns (max), 0 (min) from the falling edge
-     - The comparator evaluates while CLK is low and its latch holds while CLK is high. The 20 ns is a
-       budget, not a simulated figure.
+     - the comparator, after cclk's falling edge
+     - input delay 20 ns (max), 0 (min) from cclk's falling edge
+     - The comparator decides on cclk's falling edge and holds its decision otherwise. The 20 ns is a budget,
+       not a simulated figure.
    * - data[19:0], tsel[15:0]
      - the falling edge
-     - output delay 2.15 ns (max) to the rising edge, 0.508 ns (min) from the falling edge
+     - output delay 2.15 ns (max) to clk's rising edge and 0.458 ns (min) from its falling edge, both at the
+       output of dclk's gate
      - the unit latches, below
    * - irst
      - the rising edge
@@ -97,16 +102,83 @@ hold-delay gates of a unit driver, about 11 fF, and its route), and sdo the data
        cancels in the difference of two counts.
    * - sdo
      - the falling edge
-     - output delay 10 ns (max), 0 (min), 5 pF
-     - the tester samples on the next rising edge and is given 10 ns of the half clock
+     - output delay 15 ns (max), 0 (min)
+     - the tester samples on the next rising edge; sdo_driver, below
+   * - dclk, cclk
+     - clk, through the kit clock gates
+     - generated clocks
+     - Gated clocks, below
+
+Gated clocks
+~~~~~~~~~~~~
+
+dclk and cclk are declared as clocks generated from clk, divided by one, on their ports, where each gate's
+output leaves the block. Propagated, each one's latency runs from clk through the clock tree and its gate to the
+port. The clock tree synthesis builds one tree for the two gates, two buffers deep, and another for the flops,
+three deep.
+
+The flow buffers every port by default, here with sky130_fd_sc_hd__clkdlybuf4s15_1, and repairs no clock net
+afterwards. On dclk that buffer took 2.39 ns at the fast corner into 0.2 pF, with a 2.68 ns slew, all of it on
+the latches' closing side, and the flow stopped at its hold-buffer limit (failure note "Flow stops on dclk's
+port buffer"). ``flow/clock_ports.tcl`` therefore marks the dclk and cclk nets dont-touch before global
+placement, and each gate drives its port itself.
+
+OpenSTA gives a propagated generated clock a single source latency, the slowest corner's, at every corner. With
+the outputs to the unit latches timed against dclk, its falling edge at the fast corner was timed 1.30 ns after
+clk's, where the path takes 0.45 ns there, and the flow inserted 48 hold buffers that the race does not need
+(``python3 scripts/flow.py --out /work/runs/logic/flow3 --cores 2``, 2026-12-21). Those outputs are therefore
+timed against clk's edges as they arrive at the output pin of dclk's gate (``set_output_delay -reference_pin``),
+which drives the port alone, so that each corner sees its own tree and gate delay. cmp keeps cclk's falling
+edge as its reference: its setup check binds at the slow corner, whose latency that is.
 
 Unit latches
 ~~~~~~~~~~~~
 
-Each unit driver's latch is transparent while CLK is high and closes on the falling edge, which is the edge
-that launches the next word (design review, case C3). A word must therefore reach the latch before the rising
-edge that opens it, and must not change there before the latch has closed. The two long-channel inverters ahead
-of each latch hold the word back, and that hold-back counts in the word's favour.
+Each unit driver's latch is transparent while dclk is high and closes on dclk's falling edge, which comes from
+the same falling edge of clk that launches the next word (design review, case C3). A word must therefore reach
+the latch before dclk's rising edge opens it, and must not change there before the latch has closed. The two
+long-channel inverters ahead of each latch hold the word back, and that hold-back counts in the word's favour.
+The tree's insertion is on both sides of this race and largely cancels, while the gate's delay is on the
+closing side (design review, case P3).
+
+The driver bench builds both sides from kit cells, from one buffered clock: DCLK through a dlclkp_4, enabled,
+into the route's 120 fF and the other 19 drivers' clock inputs, and the word through the clkinv_1 and
+dfxtp_1 of the synthesised falling-edge launch. The inverter drives one flop and the flop one driver, the
+fastest launch. ``signoff sim signoff/mitcas.toml driver --corner tt,ss_cold,ff_hot --out
+/work/runs/logic/driver -j 2`` on 2026-12-21 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hold_margin_ps (retiming_hold, at least 300): the held word's mid-swing after the latch has closed
+     - 640.1
+     - 973.1
+     - 523.4
+   * - word_lag_ps: the word's mid-swing at the driver's data pin after DCLK's at its clock pin
+     - -72.2
+     - -64.4
+     - -85.1
+   * - pin_hold_ps: hold_margin_ps less word_lag_ps, the time by which the word may lead DCLK's falling edge
+       at the pins
+     - 712.3
+     - 1037.5
+     - 608.5
+   * - hold_delay_ps: the long-channel pair's delay, data pin to the latch's input
+     - 775.3
+     - 1176.9
+     - 643.5
+   * - s_rise_mv (switch_node_rise, at most 50)
+     - 22.5
+     - 25.2
+     - 19.0
+
+The gate's delay into DCLK's load exceeds that of the launch inverter and flop into one driver, so the word
+leads DCLK's falling edge at the pins by 64 to 85 ps, and the hold-back alone carries the race. The constraints
+take the pins' figures:
 
 .. list-table::
    :header-rows: 1
@@ -114,32 +186,48 @@ of each latch hold the word back, and that hold-back counts in the word's favour
    * - Quantity
      - Value
      - Source
-   * - skew between the drivers' clock and the logic's clk pin
-     - 0.15 ns, either sign
-     - The top wires CLK to both as one net of 800 um of met1 and 120 fF, which has no resistance in the
-       benches. At minimum width that route is about 0.7 kohm, and its Elmore delay into the wire and about
-       0.1 pF of latch and comparator gates is 0.12 ns.
-   * - hold-back, less the latch's hold (hold check)
-     - 0.658 ns
-     - the driver bench's retiming_hold (MITCAS README, Results): 658 ps at tt, 1,224 ps at ss_cold, 701 ps at
-       ff_hot, the least taken
+   * - dclk's delay from the port to the farthest latch
+     - 0.15 ns
+     - The top wires DCLK to the 20 drivers as one net of 800 um of met1 and 120 fF, which has no resistance
+       in the benches. At minimum width that route is about 0.7 kohm, and its Elmore delay into the wire and
+       the latches' 80 fF is about 0.1 ns.
+   * - hold-back at the pins (hold check)
+     - 0.608 ns
+     - pin_hold_ps at ff_hot, the least
    * - hold-back delay (setup check)
      - 2.0 ns
-     - bound at the slow corner: ss_cold's 1.224 ns plus the delay of the driver's clock inverse, which the
-       bench does not print, rounded up
+     - bound: hold_delay_ps at ss_cold, 1.177 ns, rounded up, since no bench corner is slow and hot like the
+       slow Liberty
 
-The driver bench launches the word and the clock together, each through one kit buffer, and measures from the
-clock inverse's mid-swing, where the latch is closed, to the held word's mid-swing. Its margin is therefore the
-time by which the word may change at the driver's pins before CLK falls there, within the difference of the two
-buffers' delays (a few tens of picoseconds). The constraints follow from it:
+- setup: output delay, max, to dclk's rising edge at its gate's output = 2.0 + 0.15 = 2.15 ns
+- hold: output delay, min, from dclk's falling edge there = 0.608 - 0.15 = 0.458 ns
 
-- setup: output delay, max, from the rising edge = 2.0 + 0.15 = 2.15 ns
-- hold: output delay, min, from the falling edge = 0.658 - 0.15 = 0.508 ns
+``report_checks -path_delay min -to data[15]``, the worst of these hold checks, on the run below shows both
+sides:
 
-The hold check thus compares the word's arrival at the logic's port, which includes the logic's clock insertion
-and clock-to-output delay, with the same falling edge, and so covers the C3 race at the fast corner. The driver
-bench has no fast cold corner, while the fast Liberty is at -40 C, so the results also give the margin without
-the hold-back.
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Path
+     - Fast corner (ns after clk's falling edge)
+     - Slow corner
+   * - the word at its port
+     - clk, three clkbuf_16 of the flops' tree, the flop's clock inverter, dfxtp_1, the port's clkdlybuf4s15_1
+     - 0.78
+     - 2.11
+   * - dclk's falling edge at the gate's output
+     - clk, two clkbuf_16 of the gates' tree, the dlclkp_4 into 0.2 pF
+     - 0.45
+     - 1.17
+   * - slack, with the 0.458 ns output delay
+     -
+     - 0.79
+     - 1.40
+
+The flops' tree is one buffer deeper than the gates', and the flop with its port buffer is slower than the
+gate, so the word leaves the block 0.33 ns after dclk's falling edge at the fast corner before the drivers'
+hold-back counts. The driver bench has no fast cold corner, while the fast Liberty is at -40 C.
 
 SDO driver
 ~~~~~~~~~~
@@ -153,8 +241,14 @@ SDO load").
 Results
 -------
 
-``python3 scripts/flow.py --out build/flow --cores 2`` (the flow bench's command, as ``make flow`` runs it) on
-2026-12-20 printed the figures below in 4.9 CPU minutes of the flow's own.
+``python3 scripts/flow.py --out /work/runs/logic/flow4 --cores 2`` (the flow bench's command, as ``make flow``
+runs it) on 2026-12-21 printed the figures below in 9.2 CPU minutes of the flow's own, on a machine shared with
+other work. The tree before the gated clocks took 3.4 CPU minutes there on the same day (``python3
+scripts/flow.py --out /work/runs/logic/flow_base --cores 2`` on a checkout of it), and printed the figures of
+2026-12-20 again. Global and detailed routing take the difference: the logic holds 83 more cells in the
+project's synthesis, among them dclk's enable, which compares the 36 outputs to the unit latches with their
+next values; the global route's wire grew from 10.4 to 16.8 mm, and the first detailed routing pass left 324
+violations against 79.
 
 .. list-table::
    :header-rows: 1
@@ -165,15 +259,15 @@ Results
      - Outputs to the unit latches, setup (ns)
      - Outputs to the unit latches, hold (ns)
    * - slow (ss_100C_1v60)
-     - 2.945
-     - 0.635
-     - 20.525
-     - 2.312
+     - 2.647
+     - 0.455
+     - 21.612
+     - 1.403
    * - fast (ff_n40C_1v95)
-     - 4.247
-     - 0.190
-     - 22.050
-     - 1.169
+     - 4.105
+     - 0.118
+     - 22.488
+     - 0.788
 
 .. list-table::
    :header-rows: 1
@@ -181,22 +275,25 @@ Results
    * - Figure
      - Value
    * - setup_slack_ns (logic_setup, at least 0)
-     - 2.9447, on irst, whose 5 ns budget binds
+     - 2.6471, on irst, whose 5 ns budget binds
    * - hold_slack_ns (logic_hold, at least 0)
-     - 0.1897, at the fast corner
+     - 0.1181, at the fast corner, from d[1]
    * - violations (logic_routed, at most 0)
      - 0: no routing, antenna, max-slew, max-capacitance or max-fanout violation in the flow's final reports
    * - cells
-     - 479 (72 flip-flops, 96 taps, 9 clock buffers and 64 repair buffers), 4,005 um^2
+     - 664 (73 flip-flops, 2 clock gates, 129 taps, 14 clock buffers, 45 clock inverters and 72 repair
+       buffers, 12 of them for hold), 5,024 um^2
    * - die
-     - 88.37 um by 88.37 um
+     - 99.50 um by 99.50 um
 
-At the fast corner the outputs to the unit latches change 1.169 ns later than the hold-back and skew require. Without the hold-back inverters that margin would be 1.169 - 0.658 = 0.511 ns (arithmetic, not a
-run), so the logic's clock insertion and clock-to-output delay alone cover the skew there.
+At the fast corner the outputs to the unit latches change 0.788 ns later than the hold-back and skew require.
+Without the hold-back inverters that margin would be 0.788 - 0.608 = 0.180 ns (arithmetic, not a run), so the
+logic's clock trees, clock-to-output delay and port buffers alone cover dclk's skew there.
 
 What was not run
 ----------------
 
 The flow's ``make lvs`` fails as installed and was not run, nor was any DRC of the GDS. The logic has no
 configuration of kind block, so signoff's own timing, layout and electrical checks do not judge this layout. The
-host's and the comparator's budgets and the hold-back bound for setup were not simulated.
+host's and the comparator's budgets and the hold-back bound for setup were not simulated, nor was the driver
+bench at a fast cold corner like the fast Liberty's.

@@ -7,11 +7,13 @@ synthesised by Yosys onto sky130_fd_sc_hd at the typical Liberty corner and
 converted to a SPICE subcircuit of kit cells for the transistor benches. It
 runs from DVDD on a 20 MHz clock.
 
-Every output is registered, so no output glitches. Data, tsel and sdo are
-launched on the falling edge of CLK, and the retiming latch in every
-unit_driver (transparent while CLK is high) takes the data at the next rising
-edge. irst is the one output launched on the rising edge, as explained under
-test mode.
+The logic also drives two gated clocks through kit clock gates: dclk to the
+retiming latch in every unit_driver and cclk to the comparator. Every other
+output is registered, and a clock gate holds its enable in a latch while CLK
+is high, so no output glitches. Data, tsel and sdo are launched on the falling
+edge of CLK, and the retiming latch in every unit_driver (transparent while
+dclk is high) takes the data at the next rising edge. irst is the one output
+launched on the rising edge, as explained under test mode.
 
 Ports
 -----
@@ -64,6 +66,14 @@ VPWR and VPB connect to DVDD and their VGND and VNB to VSS.
      - SDO
      - out
      - serial count
+   * - dclk
+     - DCLK
+     - out
+     - gated clock of the 20 unit drivers' retiming latches
+   * - cclk
+     - CCLK
+     - out
+     - gated clock of the comparator
 
 Normal mode
 -----------
@@ -140,9 +150,10 @@ and the irst opening and the swap to the 1-LSB unit are exactly 64 clock
 periods apart.
 
 The sequencer registers CMP on every rising edge and acts on the registered
-value at the rising edge after that. The comparator is assumed to decide on
-the rising edge and to hold its result until the next one. If VINT first
-falls below VCM on the comparator edge m clocks after the swap, the count is
+value at the rising edge after that. The comparator decides on each falling
+edge of cclk and holds its decision until the next one (see Gated clocks). If
+the first decision with VINT below VCM is taken on the falling edge m and a
+half clocks after the swap, the count is
 
 .. math::
 
@@ -159,6 +170,52 @@ leaves the block into sdo_driver in the analog top, which drives the pin's
 5 pF, because that load is beyond the slew limit of the kit's largest buffer
 at the slow corner.
 
+Gated clocks
+------------
+
+Each gate is a sky130_fd_sc_hd__dlclkp cell: a latch, open while CLK is low,
+holds the enable, and an AND gate passes CLK while the held enable is high. A
+gated clock therefore pulses high in the clock after one that ends with its
+enable high, from the rising edge to the falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Gate
+     - Enable
+     - Pulses
+   * - dclk
+     - dlclkp_4
+     - a falling-edge flop, set when the synchronized TEST is low or the word
+       launched on that edge differs from the one before (data or tsel)
+     - every clock in normal mode; in test mode only at the rising edges that
+       take a new word
+   * - cclk
+     - dlclkp_1
+     - the synchronized TEST and the sequencer in integration clock 62 or 63
+       or in de-integration
+     - in test mode from integration clock 63 to the first shift clock
+
+dclk thus closes the unit latches on the falling edge of every clock in normal
+mode, and in test mode gives the drivers no clock edge while the word holds,
+so the integration sees no driver edge. Every move of a unit's current stays
+one latch edge. Its falling edge and the next word's launch come from the same
+falling edge of CLK, a race that the drivers' hold-back and the flow's hold
+constraint cover ("Place and route of the logic", section Unit latches).
+
+The comparator resets while cclk is high and decides on its falling edge; held
+low, it stays in evaluation, holds its last decision and draws no static
+current. Its decision reaches CMP within the 20 ns that the flow's constraints
+budget after cclk's falling edge, and the sequencer registers it on the next
+rising edge. cclk starts two clocks ahead of de-integration, so the decision
+that the first count test reads, in de-integration clock 0, was taken on the
+falling edge of integration clock 63. Started one clock later, the first test
+would read the decision held since the previous conversion, VINT below VCM,
+and the count would be zero. The last pulse, in shift clock 0, follows the
+enable of the last de-integration clock; the sequencer does not read its
+decision.
+
 Leaving test mode
 -----------------
 
@@ -166,9 +223,11 @@ When the synchronized TEST falls, in any phase, the first clock clears every
 data bit and holds the tsels, the second clears the tsels and the third and
 later clocks pass normal codes again. The sequencer state, timer and count
 are cleared on the first rising edge with TEST low, and irst rises one clock
-later. The same path sets every output from random flop states at power-up:
-with TEST low all outputs are defined after the fourth rising edge and the
-falling edge that follows it.
+later; its flop holds it inverted, so that the all-zero state resets the
+integrator. dclk runs on every clock from the first with the synchronized TEST
+low, and cclk stops. The same path sets every output from random flop states
+at power-up: with TEST low all outputs are defined after the fourth rising edge
+and the falling edge that follows it.
 
 Netlist
 -------
@@ -176,25 +235,29 @@ Netlist
 ``make -f logic.mk logic`` builds ``build/logic/mitcas_logic.v`` with
 ``flow/synth.tcl`` and ``build/logic/mitcas_logic.spice`` with
 ``scripts/verilog_to_spice.py``, which takes each cell's pin order from the
-kit's cell SPICE. The synthesis keeps the sequencer's binary encoding
-(no FSM recoding) so that every state code is covered by its reset path,
-merges the falling-edge flops' clock inverters into one, and keeps the
-low-power (lpflow) and probe cells out. The netlist holds no wire loads.
-``scripts/verilog_to_spice.py`` then adds the output driver of sdo, and
-``scripts/logic_to_xspice.py`` gives the event-driven model the same kit cell
-on that pin (buf_2 on every other output).
+kit's cell SPICE. The synthesis keeps the sequencer's binary encoding (no FSM
+recoding) so that every state code is covered by its reset path, merges the
+falling-edge flops' clock inverters into one, and keeps the low-power (lpflow)
+and probe cells out. It reads the kit's Liberty as blackboxes first, so that
+the two clock gates of the RTL stay kit cells. The netlist holds no wire
+loads. ``scripts/logic_to_xspice.py`` builds the event-driven model from a
+generic-gate synthesis (``flow/synth_event.tcl``), writes each clock gate as
+an event-driven latch and AND gate, and drives each output pin through a kit
+buffer, buf_4 on dclk and buf_2 on every other pin.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (``make logic``, 2026-12-21)
      - Value
    * - cells
-     - 280
+     - 363
    * - flip-flops
-     - 72 (37 on the falling edge)
+     - 73 (38 on the falling edge)
+   * - clock gates
+     - 2 (dlclkp_4 for dclk, dlclkp_1 for cclk)
    * - cell area, typical Liberty
-     - 2750 um^2
+     - 3263 um^2
 
 Logic bench
 -----------
@@ -202,22 +265,30 @@ Logic bench
 ``benches/logic_bench.sv`` is a self-checking testbench around a reference
 model of the decoder and the sequencer. The model is written in the testbench
 from the tables of this document, not from the RTL. It steps the TEST
-synchronizer, the sequencer's clock within a conversion and the exit count on
-each rising edge and forms the launched word on each falling edge. It takes
-the length of de-integration from the count the comparator stub implies
-(count = m + 2, clipped at 0 and 255, and count + 1 clocks, at most 255), not
-from its own copy of the CMP register.
+synchronizer, the sequencer's clock within a conversion, the exit count and
+the gated clocks due on each rising edge, and forms the launched word and
+dclk's enable on each falling edge. Its phase lengths are the bench's
+parameters. It takes the length of de-integration from the count the
+comparator model implies (count = m + 2, clipped at 0 and 255, and count + 1
+clocks, at most 255), not from its own copy of the CMP register.
 
-The bench clocks at 20 MHz and changes d and cmp after the rising edge. Every
-output is compared with the model 1 ns before the falling edge and 1 ns
-before the rising edge of every clock, so a word launched on the wrong edge
-or a clock late fails. From the last 8 clocks of integration to the end of
-de-integration the comparator stub is high until its trip edge, m clocks
-after the swap (m may be negative), and low after it. Elsewhere it is
-random, which the sequencer must ignore. A tester model
-samples SDO on rising edges and reads each frame (a 1 after a 0, then eight
-bits, most significant first), which must end on the last shift clock and
-equal m + 2. The random stimulus has a fixed seed.
+The bench clocks at 20 MHz and changes d after the rising edge. A comparator
+model sets cmp 3 ns after each falling edge of cclk to its decision and holds
+it otherwise, also while cclk is held low. From the last 8 clocks of
+integration to the end of the conversion the decision is high until the trip,
+m and a half clocks after the swap (m may be negative), and low after it.
+Elsewhere it is random, which only a cclk pulse out of place lets through. The
+unit latches are modelled as latches on the outputs, transparent while dclk is
+high; what they hold as dclk falls is what the units do.
+
+Data, tsel, irst and sdo are compared with the model 1 ns before the falling
+edge and 1 ns before the rising edge of every clock, so a word launched on the
+wrong edge or a clock late fails. At the same moments dclk and cclk must be
+high before the falling edge exactly when a pulse is due and low before the
+rising edge, having risen once in the clock if due and never otherwise. A
+tester model samples SDO on rising edges and reads each frame (a 1 after a 0,
+then eight bits, most significant first), which must end on the last shift
+clock and equal m + 2. The random stimulus has a fixed seed.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +302,7 @@ equal m + 2. The random stimulus has a fixed seed.
    * - decode
      - the 256 codes ascending, then all 256 again in the order
        (157 k + 91) mod 256
-     - every code seen decoded correctly at a latch edge
+     - every code seen decoded correctly in the unit latches
    * - conversions
      - ten conversions of units 7, 1, 15, 0, 3, 9, 12, 5, 8 and 14 with
        counts 64, 0, 255 (clipped), 2, 254, 1, 255 (no trip), 32, 96 and 3;
@@ -247,26 +318,32 @@ equal m + 2. The random stimulus has a fixed seed.
        (a one-clock TEST pulse), setup clocks 0, 1, 2, 3 and 15, integrate
        clocks 0, 1, 40 and 63, de-integrate clocks 0, 1, 2 and the last, and
        shift clocks 0, 1, 4 and 8; drop slots as for raising
-     - at the latch edges: unit bits cleared with the tsels held, then the
+     - in the unit latches: unit bits cleared with the tsels held, then the
        tsels cleared, then a normal code (design review case S3)
    * - every clock
      - the above
-     - a tsel changes only while its unit's bit is 0 at the latch edges on
-       both sides, and no unit outside the tsels is on while any tsel is
+     - the unit latches hold the model's word as dclk falls; a tsel changes
+       only while its unit's latched bit is 0 on both sides, and no unit
+       outside the tsels is on while any tsel is; dclk pulses on every clock
+       in normal mode and in test mode exactly on the clocks whose word
+       differs from the one the latches hold; cclk pulses from integration
+       clock 63 to the first shift clock and on no other clock
 
 ``scripts/logic_bench.py`` runs the bench in Icarus (version 13 or later,
-``-g2012``) on two views: the RTL, and the synthesised netlist
-``build/logic/mitcas_logic.v`` on the kit's functional cell models, whose
-flops and latches switch 1 ns after their clock. It prints ``failures`` and
-``checks`` summed over the views. The command fails, printing no figure, if a
-view does not compile, exits with an error (the bench stops itself after
-50,000 clocks), or prints either figure other than once. ``make
+``-g2012``) on two views, the RTL and the synthesised netlist
+``build/logic/mitcas_logic.v``, each with the kit's functional cell models,
+since the RTL instantiates the kit's clock gates. The models' flops switch 1
+ns after their clock; a clock gate passes CLK with no delay. It prints
+``failures`` and ``checks`` summed over the views. The command fails, printing
+no figure, if a view does not compile, exits with an error (the bench stops
+itself after 50,000 clocks), or prints either figure other than once. ``make
 logic-bench`` runs the same command into ``build/logic/bench``.
 
 Each of these slips in a copy of the RTL made the bench fail on the RTL view
-(scratch runs of 2026-12-20). The first three are test cases in
-``tests/test_logic_bench.py`` and the fourth is the planted fault
-(``tests/faults/tsel_cleared_with_data.patch``).
+(scratch runs of 2026-12-21). The first three are test cases in
+``tests/test_logic_bench.py``, and the two planted faults
+(``tests/faults/tsel_cleared_with_data.patch`` and
+``tests/faults/cclk_enable_late.patch``) are test cases there too.
 
 .. list-table::
    :header-rows: 1
@@ -274,49 +351,66 @@ Each of these slips in a copy of the RTL made the bench fail on the RTL view
    * - Slip
      - Failures
    * - count starts at 1 after integration
-     - 395
+     - 942
    * - count sent least significant bit first
      - 66
    * - tsels cleared one clock before the unit bits on exit
-     - 53
-   * - tsels cleared with the unit bits on exit (the planted fault)
-     - 53
+     - 67
+   * - tsels cleared with the unit bits on exit (planted fault)
+     - 67
    * - count jumps by two once, at 30
-     - 385
+     - 932
    * - clip at 254 instead of 255
-     - 382
+     - 929
    * - no start bit
-     - 37
+     - 49
    * - thermometer bit k on for d[7:4] of k or more
-     - 1156
+     - 1725
    * - binary bits in reverse order
-     - 917
+     - 1431
    * - outputs launched on the rising edge
-     - 832
+     - 800
    * - unit index taken from the registered code
-     - 2158
+     - 7121
    * - normal codes one clock early on exit
-     - 65
+     - 83
    * - integration of 63 clocks
-     - 1103
+     - 5442
+   * - cclk enabled from integration clock 63 (planted fault)
+     - 6061
+   * - cclk enabled from integration clock 61
+     - 38
+   * - cclk enabled in shift too
+     - 214
+   * - cclk enabled without the synchronized TEST
+     - 8
+   * - dclk enabled on every clock
+     - 5684
+   * - dclk enable blind to the selects
+     - 317
+   * - dclk enable blind to the unit bits
+     - 2902
+   * - dclk enable launched on the rising edge
+     - 3064
 
 Reset test
 ----------
 
 ``benches/logic_reset.sv`` starts with every flop unknown: RTL variables and
-the kit's flop primitives both start at x, and the test stops with an error
-if no output is unknown before the first clock edge. It holds TEST low for
-the 4 clocks that the datasheet's tester procedure gives, with d all ones so
-that an unknown select shows, and then examines the 38 output bits (data,
-tsel, irst and sdo) after the falling edge that follows the fourth rising
-edge and 1 ns before every edge of the next 234 clocks: normal codes, one
+the kit's flop primitives both start at x, and the test stops with an error if
+no output is unknown before the first clock edge. It holds TEST low for the 4
+clocks that the datasheet's tester procedure gives, with d all ones so that an
+unknown select shows, and then examines the 40 output bits (data, tsel, irst,
+sdo, dclk and cclk) after the falling edge that follows the fourth rising edge
+and 1 ns before every edge of the next 234 clocks: normal codes, one
 conversion and the exit from test mode. Any bit that is x or z counts as
-unknown. It runs on the synthesised netlist with the kit's cell Verilog
-models and on the RTL, through the same script (``make logic-reset``), and
-prints ``unknown_bits`` and ``checked_bits`` summed over the two views.
+unknown. It runs on the synthesised netlist with the kit's cell Verilog models
+and on the RTL, through the same script (``make logic-reset``), and prints
+``unknown_bits`` and ``checked_bits`` summed over the two views.
 
 With 3 clocks of TEST low instead of 4, the same test reported 38 unknown
-bits on the RTL and 39 on the netlist, so 4 is the least number that works.
+bits on the RTL and 39 on the netlist (2026-12-21), so 4 is the least number
+that works.
 
 Results
 -------
@@ -324,19 +418,21 @@ Results
 .. list-table::
    :header-rows: 1
 
-   * - Command (2026-12-20)
+   * - Command (2026-12-21)
      - Figures
      - CPU
-   * - ``signoff sim signoff/mitcas.toml logic_bench --out /tmp/logic/run1 -j 1``
-     - failures 0, checks 20,328 (10,164 a view)
-     - 3.5 s
-   * - ``signoff sim signoff/mitcas.toml logic_reset --out /tmp/logic/run2 -j 1``
-     - unknown bits 0, checked bits 35,644 (17,822 a view)
-     - 2.5 s
-   * - the same logic_bench run on a copy with the planted fault applied
-       and ``make -B logic``
-     - failures 106 (53 a view), row missed
-     - 3.5 s, and 2.5 s for ``make -B logic``
+   * - ``signoff sim signoff/mitcas.toml logic_bench --out /work/runs/logic/logic_bench -j 1``
+     - failures 0, checks 41,962 (20,981 a view)
+     - 4.5 s
+   * - ``signoff sim signoff/mitcas.toml logic_reset --out /work/runs/logic/logic_reset -j 1``
+     - unknown bits 0, checked bits 37,520 (18,760 a view)
+     - 3.1 s
+   * - ``python3 scripts/logic_bench.py bench --out /work/runs/logic/fault_bench``
+       on a copy with ``tests/faults/cclk_enable_late.patch`` applied and
+       ``make -B logic``
+     - failures 12,133 (6,061 on the RTL, 6,072 on the netlist) in 41,902
+       checks
+     - 2.8 s, and 5.4 s for ``make -B logic``
 
 Earlier checks
 --------------
