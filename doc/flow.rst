@@ -129,7 +129,7 @@ clk's, where the path takes 0.45 ns there, and the flow inserted 48 hold buffers
 (``python3 scripts/flow.py --out /work/runs/logic/flow3 --cores 2``, 2026-12-21). Those outputs are therefore
 timed against clk's edges as they arrive at the output pin of dclk's gate (``set_output_delay -reference_pin``),
 which drives the port alone, so that each corner sees its own tree and gate delay. cmp keeps cclk's falling
-edge as its reference: its setup check binds at the slow corner, whose latency that is.
+edge as its reference: its setup check binds at the slow corner, whose latency it carries.
 
 Unit latches
 ~~~~~~~~~~~~
@@ -139,7 +139,7 @@ the same falling edge of clk that launches the next word (design review, case C3
 the latch before dclk's rising edge opens it, and must not change there before the latch has closed. The two
 long-channel inverters ahead of each latch hold the word back, and that hold-back counts in the word's favour.
 The tree's insertion is on both sides of this race and largely cancels, while the gate's delay is on the
-closing side (design review, case P3).
+closing side.
 
 The driver bench builds both sides from kit cells, from one buffered clock: DCLK through a dlclkp_4, enabled,
 into the route's 120 fF and the other 19 drivers' clock inputs, and the word through the clkinv_1 and
