@@ -49,7 +49,6 @@ module logic_bench;
     bit        dclk_due = 0;
     bit        cclk_due = 0;
     bit [19:0] model_unit_data = '0;
-    bit [15:0] model_unit_tsel = '0;
     int        dclk_rises = 0;
     int        cclk_rises = 0;
 
@@ -71,8 +70,7 @@ module logic_bench;
 
     // the unit latches on dclk
     logic [19:0] unit_data;
-    logic [15:0] unit_tsel;
-    logic [19:0] held_data;
+    wire  [15:0] unit_tsel;
     logic [15:0] held_tsel;
     bit [255:0]  decoded = '0;
     logic [19:0] seen_data[$];
@@ -159,10 +157,8 @@ module logic_bench;
         cclk_due = test_second
                    && ((phase == INTEGRATE && phase_clock >= INTEGRATE_CLOCKS - 2) || phase == DEINTEGRATE);
         dclk_due = dclk_next;
-        if (dclk_due) begin
+        if (dclk_due)
             model_unit_data = model_data;
-            model_unit_tsel = model_tsel;
-        end
 
         if (!test_second) begin
             running = 0;
@@ -230,8 +226,8 @@ module logic_bench;
 
         model_sdo = phase == SHIFT && (phase_clock == 0 || count[8 - phase_clock]);
 
-        // dclk every clock in normal mode, and in test mode for a word the latches do not hold
-        dclk_next = !test_second || model_data != model_unit_data || model_tsel != model_unit_tsel;
+        // dclk every clock in normal mode, and in test mode for unit bits the latches do not hold
+        dclk_next = !test_second || model_data != model_unit_data;
         launch_low = test_second ? -1 : low_clocks;
         launch_code = code;
     endtask
@@ -284,27 +280,25 @@ module logic_bench;
         end
     endtask
 
-    // as the latches close: they hold the model's word, a tsel moves only while its unit's latched bit is 0,
-    // and no unit outside the test steers out
+    // as the latches close: they hold the model's bits, a tsel, which reaches the steering gates unlatched,
+    // moves only while its unit's latched bit is 0, and no unit outside the test steers out
     task automatic check_latched();
         logic [15:0] unit_bits;
 
         if (checking && clocks > 5) begin
-            check(unit_data === model_unit_data && unit_tsel === model_unit_tsel,
-                  $sformatf("latches hold data %h tsel %h, model %h %h", unit_data, unit_tsel,
-                            model_unit_data, model_unit_tsel));
+            check(unit_data === model_unit_data && unit_tsel === model_tsel,
+                  $sformatf("latches hold data %h, tsel %h, model %h %h", unit_data, unit_tsel,
+                            model_unit_data, model_tsel));
             unit_bits = {unit_data[18], unit_data[14:0]};
             if (unit_tsel !== held_tsel)
-                check((({held_data[18], held_data[14:0]} | unit_bits) & (unit_tsel ^ held_tsel)) == '0,
-                      $sformatf("tsel %h to %h with unit bits %h to %h", held_tsel, unit_tsel,
-                                {held_data[18], held_data[14:0]}, unit_bits));
+                check((unit_bits & (unit_tsel ^ held_tsel)) == '0,
+                      $sformatf("tsel %h to %h with latched unit bits %h", held_tsel, unit_tsel, unit_bits));
             if (unit_tsel !== '0)
                 check((unit_bits & ~unit_tsel) == '0 && unit_data[17:15] == 3'b000,
                       $sformatf("data %h outside tsel %h", unit_data, unit_tsel));
             if (launch_low >= 2 && unit_data === decode(launch_code))
                 decoded[launch_code] = 1'b1;
         end
-        held_data = unit_data;
         held_tsel = unit_tsel;
         seen_data.push_back(unit_data);
         seen_tsel.push_back(unit_tsel);
@@ -326,15 +320,14 @@ module logic_bench;
     always @(negedge cclk)
         cmp <= #COMPARATOR_DELAY decision();
 
-    // the unit latches, transparent while dclk is high
-    always @(dclk, data, tsel)
-        if (dclk === 1'b1) begin
+    // the unit latches, transparent while dclk is high; the selects pass unlatched
+    always @(dclk, data)
+        if (dclk === 1'b1)
             unit_data = data;
-            unit_tsel = tsel;
-        end else if (dclk !== 1'b0) begin
+        else if (dclk !== 1'b0)
             unit_data = 'x;
-            unit_tsel = 'x;
-        end
+
+    assign unit_tsel = tsel;
 
     always @(posedge dclk)
         dclk_rises++;

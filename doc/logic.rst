@@ -187,10 +187,10 @@ enable high, from the rising edge to the falling edge.
      - Pulses
    * - dclk
      - dlclkp_4
-     - a falling-edge flop, set when the synchronized TEST is low or the word
-       launched on that edge differs from the one before (data or tsel)
+     - a falling-edge flop, set when the synchronized TEST is low or the unit
+       bits launched on that edge differ from the ones before
      - every clock in normal mode; in test mode only at the rising edges that
-       take a new word
+       take new unit bits
    * - cclk
      - dlclkp_1
      - the synchronized TEST and the sequencer in integration clock 62 or 63
@@ -198,9 +198,10 @@ enable high, from the rising edge to the falling edge.
      - in test mode from integration clock 63 to the first shift clock
 
 dclk thus closes the unit latches on the falling edge of every clock in normal
-mode, and in test mode gives the drivers no clock edge while the word holds,
-so the integration sees no driver edge. Every move of a unit's current stays
-one latch edge. Its falling edge and the next word's launch come from the same
+mode, and in test mode gives the drivers no clock edge while the unit bits
+hold, so the integration sees no driver edge. The tsels reach the drivers'
+steering gates unlatched and move only while their unit's bit is 0, so they
+need no latch edge. Every move of a unit's current stays one latch edge. Its falling edge and the next word's launch come from the same
 falling edge of CLK, a race that the drivers' hold-back and the flow's hold
 constraint cover ("Place and route of the logic", section Unit latches).
 
@@ -251,13 +252,13 @@ buffer, buf_4 on dclk and buf_2 on every other pin.
    * - Figure (``make logic``, 2026-12-21)
      - Value
    * - cells
-     - 363
+     - 318
    * - flip-flops
      - 73 (38 on the falling edge)
    * - clock gates
      - 2 (dlclkp_4 for dclk, dlclkp_1 for cclk)
    * - cell area, typical Liberty
-     - 3263 um^2
+     - 3038 um^2
 
 Logic bench
 -----------
@@ -278,8 +279,9 @@ it otherwise, also while cclk is held low. From the last 8 clocks of
 integration to the end of the conversion the decision is high until the trip,
 m and a half clocks after the swap (m may be negative), and low after it.
 Elsewhere it is random, which only a cclk pulse out of place lets through. The
-unit latches are modelled as latches on the outputs, transparent while dclk is
-high; what they hold as dclk falls is what the units do.
+unit latches are modelled as latches on the data outputs, transparent while
+dclk is high, with the tsels passing unlatched, as in the driver; what they
+hold as dclk falls, with the tsels, is what the units do.
 
 Data, tsel, irst and sdo are compared with the model 1 ns before the falling
 edge and 1 ns before the rising edge of every clock, so a word launched on the
@@ -322,12 +324,12 @@ clock and equal m + 2. The random stimulus has a fixed seed.
        tsels cleared, then a normal code (design review case S3)
    * - every clock
      - the above
-     - the unit latches hold the model's word as dclk falls; a tsel changes
-       only while its unit's latched bit is 0 on both sides, and no unit
-       outside the tsels is on while any tsel is; dclk pulses on every clock
-       in normal mode and in test mode exactly on the clocks whose word
-       differs from the one the latches hold; cclk pulses from integration
-       clock 63 to the first shift clock and on no other clock
+     - the unit latches hold the model's bits as dclk falls; a tsel changes
+       only while its unit's latched bit is 0, and no unit outside the tsels
+       is on while any tsel is; dclk pulses on every clock in normal mode and
+       in test mode exactly on the clocks whose unit bits differ from the ones
+       the latches hold; cclk pulses from integration clock 63 to the first
+       shift clock and on no other clock
 
 ``scripts/logic_bench.py`` runs the bench in Icarus (version 13 or later,
 ``-g2012``) on two views, the RTL and the synthesised netlist
@@ -340,7 +342,9 @@ itself after 50,000 clocks), or prints either figure other than once. ``make
 logic-bench`` runs the same command into ``build/logic/bench``.
 
 Each of these slips in a copy of the RTL made the bench fail on the RTL view
-(scratch runs of 2026-12-21). The first three are test cases in
+(scratch runs of 2026-12-21, on the bench as it was while dclk's enable also
+followed the tsels; the dclk rows were rerun on the bench as it is). The first
+three are test cases in
 ``tests/test_logic_bench.py``, and the two planted faults
 (``tests/faults/tsel_cleared_with_data.patch`` and
 ``tests/faults/cclk_enable_late.patch``) are test cases there too.
@@ -385,13 +389,11 @@ Each of these slips in a copy of the RTL made the bench fail on the RTL view
    * - cclk enabled without the synchronized TEST
      - 8
    * - dclk enabled on every clock
-     - 5684
-   * - dclk enable blind to the selects
-     - 317
-   * - dclk enable blind to the unit bits
-     - 2902
+     - 5764
+   * - dclk enabled in normal mode only
+     - 5957
    * - dclk enable launched on the rising edge
-     - 3064
+     - 2851
 
 Reset test
 ----------

@@ -156,11 +156,12 @@ module mitcas_logic (
 
     // gated clocks
     // dclk runs every clock in normal mode and in test mode only on the edges
-    // that take a new word, so the integration sees no driver edge; the enable
-    // comes from the falling edge that launches the word
+    // that take new unit bits, so the integration sees no driver edge; the
+    // selects reach the drivers unlatched and move only while their bit is 0.
+    // The enable comes from the falling edge that launches the bits
     logic dclk_enable;
     always_ff @(negedge clk)
-        dclk_enable <= !test_sync || test_data != data || test_select != tsel;
+        dclk_enable <= !test_sync || test_data != data;
 
     sky130_fd_sc_hd__dlclkp_4 dclk_gate (.CLK(clk), .GATE(dclk_enable), .GCLK(dclk));
 
