@@ -3,27 +3,26 @@ MITCAS settle: the whole circuit with its logic, full-scale steps 0 to 255 and b
 .include ../build/logic/mitcas_logic_event.spice
 .include ../build/stimulus/settle.inc
 
-* supplies; the tester's drivers have their own
+* supplies
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vdrive drive 0 {dvdd}
 
 * reference, 31.25 uA Norton source
 iref 0 iref 31.25u
 rref iref 0 10meg
 cref iref 0 50p
 
-* clock and code through kit buffers
-xbufferclock clocksource 0 0 drive drive clk sky130_fd_sc_hd__buf_4
-xbufferd0 pattern0 0 0 drive drive d0 sky130_fd_sc_hd__buf_2
-xbufferd1 pattern1 0 0 drive drive d1 sky130_fd_sc_hd__buf_2
-xbufferd2 pattern2 0 0 drive drive d2 sky130_fd_sc_hd__buf_2
-xbufferd3 pattern3 0 0 drive drive d3 sky130_fd_sc_hd__buf_2
-xbufferd4 pattern4 0 0 drive drive d4 sky130_fd_sc_hd__buf_2
-xbufferd5 pattern5 0 0 drive drive d5 sky130_fd_sc_hd__buf_2
-xbufferd6 pattern6 0 0 drive drive d6 sky130_fd_sc_hd__buf_2
-xbufferd7 pattern7 0 0 drive drive d7 sky130_fd_sc_hd__buf_2
-xbuffertest 0 0 0 drive drive test sky130_fd_sc_hd__buf_2
+* the tester's drivers, 50 ohm with 1 ns edges, on clock, code and test pin
+rclock clocksource clk 50
+rd0 pattern0 d0 50
+rd1 pattern1 d1 50
+rd2 pattern2 d2 50
+rd3 pattern3 d3 50
+rd4 pattern4 d4 50
+rd5 pattern5 d5 50
+rd6 pattern6 d6 50
+rd7 pattern7 d7 50
+rtest 0 test 50
 
 xdut avdd dvdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 clk test ioutp ioutn sdo mitcas_event
 

@@ -11,7 +11,9 @@ three pfet_01v8 switches to IOUTP, IOUTN and the test sum. An amplifier with a r
 of every MP3 so that MP3 stays just in saturation at any AVDD. MP2 and MP3 each sit in an n-well tied to their own
 source, so their impact-ionization current stays in the unit's path and full scale holds over the supply range.
 Every switch driver retimes its bit in a latch and drives the switches between ground and VSB, a replica of the
-on switch's source voltage, with outputs that cross low.
+on switch's source voltage, with outputs that cross low. The logic clocks the drivers' latches and the test
+comparator through kit clock gates: the latches on every clock in normal operation, and the comparator only while
+a test conversion counts.
 
 Pins
 ----
@@ -201,7 +203,10 @@ de-integration clocks; IRST high closes the integrator's reset):
 
 VINT rises from VCM through the integration and falls back to it during de-integration, where the comparator
 stops the count. Every move of the selected unit's current is one latch edge: its test select rises and falls
-while its bit is 0.
+while its bit is 0. In test mode the drivers' latches are clocked only on the clocks where a unit bit moves, and
+the comparator from two clocks before de-integration to its end, so nothing in the converter switches during
+the 64 clocks of integration. The comparator amplifies VINT less VCM about 16 to 20 times in two stages ahead
+of its latch, so each decision follows VINT to well under a quarter count (1.7 mV).
 
 Pass and fail
 ~~~~~~~~~~~~~

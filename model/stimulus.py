@@ -4,6 +4,7 @@ PERIOD = 50e-9
 FIRST_EDGE = 50e-9
 WARMUP = 4
 SETUP = 12.5e-9
+LAUNCH = 25e-9
 EDGE = 1e-9
 WINDOW = (10e-9, 1e-9)
 LSB_VOLTS = 3.90625e-6 * 500
@@ -78,12 +79,13 @@ def pattern(codes):
 
 
 def bit_points(codes, bit):
-    """(time, level) corners of one D bit for a code a clock: each change lands SETUP before its sampling edge."""
+    """(time, level) corners of one D bit for a code a clock: the host launches each change with the clock's falling
+    edge, LAUNCH before its sampling edge, so the bench's breakpoints of a clock fall on its two edges."""
     points = [(0.0, 0)]
     for index, code in enumerate(codes):
         value = (code >> bit) & 1
         if value != points[-1][1]:
-            start = edge(index) - SETUP
+            start = edge(index) - LAUNCH
             points += [(start, points[-1][1]), (start + EDGE, value)]
     return points
 
