@@ -50,7 +50,10 @@ xci14 VINT TSUM sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xci15 VINT TSUM sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * reset switch, TSUM side stays at 0.4 V so one n device conducts over the whole swing
-xsw VINT IRST TSUM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w = 4 um: the unit and the master already flow in setup, so C_int holds the net current times the switch's
+* resistance when IRST opens, an integration that starts early by R C_int, 0.65 count at ff_hot with w = 2 um;
+* w = 8 um injected enough charge on opening to move TSUM 5.4 mV there
+xsw VINT IRST TSUM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimate, 300 um met1
 cwint VINT VSS 45f
