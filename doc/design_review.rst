@@ -289,3 +289,115 @@ claimed more than it showed, where a margin was thinner than stated, and what th
        for every 16-LSB unit. The long buses are now d1, the cascoded node, 199 to 233 fF, which no budget
        reads; every bus runs the full width.
      - the C and d1 net capacitances that ``make layout`` prints from the extraction
+
+Review of the half-area array and the next stage
+------------------------------------------------
+
+The half-area array and the third round's repairs were read with fresh mismatch samples and a two-core CI run
+(cases F and K2), and the plan's next stage (the reading on any sample, gated clocks and cost) by a reviewer
+with only the specification and the plan (cases P from the third round's reading of it, Q from the fourth's).
+The gated clocks, the comparator and the integrator's reset state as built were then read once more by a
+reviewer with only the specification and the changed plan (cases G). Cases F2, F3, F5, F6 and Q4 belong to the
+switch bias under activity and the array's checks, which come next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - Fresh samples at ff_hot read the difference of two units' counts short or long by more than the two
+       counts' quantisation allows: 0.0347 and 0.0424 LSB in the review's samples, 0.0287 LSB (1.84 counts) in
+       one of six of seeds 1 to 3 here. The analog record was accurate to 0.2 count; the comparator's
+       threshold moved by 6 mV or more between two conversions of one die.
+     - The comparator's single preamplifier stage gave a gain of 3.5 to 4, not the 14 its comment claimed, so
+       the latch decided on a few millivolts, where its regeneration and its last decision, not VINT, set the
+       result. A second stage, alike, gives 16 to 20 in all; a slow ramp through VCM now changes the decision
+       once at every corner where it chattered over 2 to 9 mV (doc/failures/comparator_resolution.rst).
+     - test_read at every corner, both samples; ``make read-samples``: eight samples of seed 7 at ff_hot and
+       ss_cold, each reading and its counts in the README
+   * - F4
+     - low
+     - Every whole-circuit record started with IRST low at the operating point, so the reset closed onto a
+       charged capacitor at the first clock and TSUM swung through the first steps of settle.
+     - irst is held inverted in its flop, so the all-zero state that the event-driven logic starts in has the
+       reset closed, and the operating point is the settled test path.
+     - the project's test_path_settled row: TSUM within 1 mV through settle's warm-up at every corner (13 uV at
+       ss_cold and 2.6 uV at tt, ``signoff sim`` runs of 2026-12-21)
+   * - Q2
+     - medium
+     - A comparator clock started one clock ahead of de-integration leaves the first count test reading a
+       decision held since the previous conversion, VINT below VCM, so every count after the first is zero.
+     - CCLK's gate enable rises at integration clock 62, so the first test reads a decision taken in this
+       conversion; the logic bench models CMP changing only on CCLK's falling edge.
+     - logic_bench (0 failures); the planted fault tests/faults/cclk_enable_late.patch (enable at clock 63)
+       fails it with 6,061 failures on the RTL view; test_read at every corner
+   * - P3
+     - medium
+     - With DCLK from a clock gate, the logic's tree delay appears on both sides of the retiming race and
+       cancels, and the gate's delay adds to the closing side: about 0 plus or minus 50 ps at ff_hot before the
+       driver's hold-back.
+     - The SDC declares DCLK and CCLK as generated clocks and states the latches' hold as a minimum output
+       delay on every data and select output against clk at the DCLK gate's output (OpenSTA gave the
+       propagated generated clock the slow corner's latency at every corner); the flow holds every output to
+       it (doc/flow.rst).
+     - retiming_hold at every corner with the clock through a kit dlclkp_4: 640, 973 and 523 ps at tt,
+       ss_cold and ff_hot; logic_hold in the flow (0.117 ns, 0 violations of every kind)
+   * - K1, K2, P4, Q1
+     - high
+     - The sign-off did not fit CI on a machine of two cores: 150 minutes and about 275 CPU minutes in the
+       last such run, against 120, and the named levers gave about 70 of the 110 CPU minutes needed.
+     - The test integration is quiet (DCLK only on unit moves, CCLK only around de-integration), the benches'
+       tester drives clock, code and test through 50 ohm instead of kit buffers and launches code bits with the
+       clock's falling edge, the long records' bit edges and tolerances were reworked, and the model's fault
+       reruns three runs instead of nine on a row of its own.
+     - the README's cost table, from the two-core CI run; bench_cost on the pending list while the bound is
+       not met
+   * - G1
+     - not a fault
+     - The reviewer held that the comparator's first stage sits in triode at ff_hot, so its gain leaves no
+       margin over the latch's 25 mV band.
+     - The cell's operating point at ff_hot puts the pair at 0.32 V source to drain against a Vdsat of 0.09 V;
+       the gain of 16 to 20 is measured, and the slow ramp resolves every 0.7 mV step at every corner.
+     - the comparator's DC gain and the slow-ramp record (doc/failures/comparator_resolution.rst)
+   * - G2
+     - medium
+     - The unit and the master flow while IRST is closed, so C_int holds the net current times the reset
+       switch's resistance when IRST opens: the integration starts 0.65 count early at ff_hot, a scale error of
+       1 % on the difference of two units.
+     - The reset switch is 4 um wide in place of 2, which halves it; 8 um moved TSUM 5.4 mV on opening, past
+       the integrator_range row.
+     - integrator_range (2.32, 1.88 and 2.90 mV) and integrator_stability (80.9 degrees or more) at every
+       corner, 2026-12-21; test_read at every corner
+   * - G3
+     - medium
+     - The reading's budget assumes a 0.2 LSB difference. A sample whose extreme units differ by 0.32 LSB, with
+       the 1-LSB unit 5 % off the mean LSB, spends 0.016 on scale, and with the counts' 0.016 the sum passes
+       0.03.
+     - None in the circuit: the test sequence's 64 clocks and one-LSB pedestal are the specification's. The
+       eight-sample record measures the reading where the sum is largest.
+     - ``make read-samples`` (README); test_read's fixed samples
+   * - G4
+     - not a fault
+     - Leaving test mode in integration or de-integration clears the tsels with the bits, so a unit moves
+       through its select outside a latch edge.
+     - The logic clears the bits first, with a DCLK edge, and the tsels one clock later (case S3); on entry
+       the first word clears the bits before any tsel rises.
+     - logic_bench, which leaves test mode in 18 places across every phase
+   * - G5
+     - not a fault
+     - The reviewer read the hold constraint as referenced to the rising edge and the skew's sign as wrong.
+     - The minimum output delay is on the falling edge, and the skew shortens the lead that a word may take
+       over DCLK's fall at a far latch, so it is subtracted.
+     - flow/constraint.sdc; logic_hold
+   * - G6
+     - not a fault
+     - The reviewer held that dc_linearity holds CLK high, which would leave DCLK low.
+     - The analog core takes DCLK and CCLK as ports; dc_linearity and the model's operating points hold DCLK
+       high and CCLK low.
+     - dc_linearity and model at every corner
