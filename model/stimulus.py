@@ -10,6 +10,7 @@ LSB_VOLTS = 3.90625e-6 * 500
 HOLD = 60e-9
 HOLD_START = 200e-9
 HOLD_WINDOW = (15e-9, 2e-9)
+HOLD_EDGE = 5e-9
 
 
 def edge(index):
@@ -113,8 +114,9 @@ def hold_windows(count=256):
     return ends - HOLD_WINDOW[0], ends - HOLD_WINDOW[1]
 
 
-def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern", low="0"):
-    """PWL sources, one a unit bit, that apply each word of unit bits from its start time on.
+def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern", low="0", ramp=EDGE):
+    """PWL sources, one a unit bit, that apply each word of unit bits from its start time on, each change a ramp
+    of the given length.
 
     Each source runs from node high to node low, each of which takes the bit's index (ground does not).
     """
@@ -123,7 +125,7 @@ def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern",
         points = [(0.0, words[0][index])]
         for start, word in zip(starts[1:], words[1:]):
             if word[index] != points[-1][1]:
-                points += [(start, points[-1][1]), (start + EDGE, word[index])]
+                points += [(start, points[-1][1]), (start + ramp, word[index])]
         text = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in points)
         ground = "0" if low == "0" else f"{low}{index}"
         lines.append(f"{name}{index} {high}{index} {ground} pwl({text})")
@@ -131,9 +133,16 @@ def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern",
 
 
 def staircase_sources(count=256, level="{dvdd}", name="vpattern", low="0"):
-    """PWL sources that step the unit bits through every code in turn."""
+    """PWL sources that step the unit bits through every code in turn.
+
+    Each change is a ramp of HOLD_EDGE centred where a ramp of EDGE from the code's hold start has its middle, so the
+    buffers switch as they would on the shorter ramp, and it starts as the window before it closes. ngspice steps
+    through the slower ramp in about a third fewer iterations.
+    """
     codes = range(count)
-    return word_sources([unit_bits(code) for code in codes], [hold_start(code) for code in codes], level, name, low=low)
+    lead = (HOLD_EDGE - EDGE) / 2
+    starts = [hold_start(code) - lead for code in codes]
+    return word_sources([unit_bits(code) for code in codes], starts, level, name, low=low, ramp=HOLD_EDGE)
 
 
 UNIT_VOLTAGES = (0.0, 0.5)

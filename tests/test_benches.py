@@ -3,6 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import stimulus
@@ -32,6 +33,23 @@ def test_test_read_windows_follow_the_stimulus():
 def test_stimulus_exists_for_each_record(name):
     included = re.findall(r"(?m)^\.include \.\./build/stimulus/(\w+)\.inc", deck(name))
     assert included, f"{name} includes no generated stimulus"
+
+
+def corners(line):
+    """(time, level) corners of a PWL source line, levels as written."""
+    words = re.search(r"pwl\((.*)\)", line)[1].split()
+    return [(float(time[:-1]) * 1e-12, level) for time, level in zip(words[::2], words[1::2])]
+
+
+def test_staircase_ramps_keep_the_switching_time_and_stay_out_of_the_windows():
+    starts, stops = (np.round(bound * 1e12) for bound in stimulus.hold_windows())
+    middles = {round((stimulus.hold_start(code) + stimulus.EDGE / 2) * 1e12) for code in range(1, 256)}
+    for line in stimulus.staircase_sources():
+        changes = corners(line)[1:]
+        for (start, _), (stop, _) in zip(changes[::2], changes[1::2]):
+            assert stop - start == pytest.approx(stimulus.HOLD_EDGE)
+            assert round((start + stop) / 2 * 1e12) in middles
+            assert not np.any((starts < round(stop * 1e12)) & (stops > round(start * 1e12)))
 
 
 def test_wave_command_lists_every_kit_cell_of_its_decks(tmp_path, monkeypatch):
