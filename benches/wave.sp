@@ -34,7 +34,8 @@ rloadn ioutn 0 500
 cloadn ioutn 0 4p
 csdo sdo 0 5p
 
-.tran 1n {stop_time} 0 5n
+* the record ends at the clock edge after its last sample window
+.tran 1n {record_stop + 1e-9} 0 5n
 
 .control
 set wr_singlescale

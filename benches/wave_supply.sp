@@ -34,6 +34,9 @@ rloadn ioutn 0 500
 cloadn ioutn 0 4p
 csdo sdo 0 5p
 
+* trtol 20: the mean supply current over the cycle moved 0.1 % from trtol 7, in a fifth fewer
+* iterations; 50 moved it 0.6 %
+.options trtol=20
 .tran 1n {stop_time} 0 5n
 
 .control

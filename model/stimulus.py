@@ -4,6 +4,7 @@ PERIOD = 50e-9
 FIRST_EDGE = 50e-9
 WARMUP = 4
 SETUP = 12.5e-9
+SINE_SETUP = PERIOD / 2
 EDGE = 1e-9
 WINDOW = (10e-9, 1e-9)
 LSB_VOLTS = 3.90625e-6 * 500
@@ -43,9 +44,9 @@ def supply_codes(samples=SUPPLY_SAMPLES):
 
 
 def supply_window(samples=SUPPLY_SAMPLES):
-    """(start, stop) of one whole sine cycle of supply_codes: from 20 ns before the clock edge that samples
-    the cycle's first code, after the lead-in's D change and falling edge, for samples clocks."""
-    start = edge(WARMUP + 2) - 20e-9
+    """(start, stop) of one whole sine cycle of supply_codes, for samples clocks: from 5 ns before the falling
+    edge, and the D change with it, that precede the clock edge sampling the cycle's first code."""
+    start = edge(WARMUP + 2) - SINE_SETUP - 5e-9
     return start, start + samples * PERIOD
 
 
@@ -73,22 +74,23 @@ def pattern(codes):
     return [0] * WARMUP + list(codes) + [codes[-1]] * 2
 
 
-def bit_points(codes, bit):
-    """(time, level) corners of one D bit for a code a clock: each change lands SETUP before its sampling edge."""
+def bit_points(codes, bit, setup=SETUP):
+    """(time, level) corners of one D bit for a code a clock: each change lands setup before its sampling edge."""
     points = [(0.0, 0)]
     for index, code in enumerate(codes):
         value = (code >> bit) & 1
         if value != points[-1][1]:
-            start = edge(index) - SETUP
+            start = edge(index) - setup
             points += [(start, points[-1][1]), (start + EDGE, value)]
     return points
 
 
-def bit_sources(codes, level="{dvdd}"):
+def bit_sources(codes, level="{dvdd}", setup=SETUP):
     """PWL sources for D0..D7 on nodes pattern0..pattern7."""
     lines = []
     for bit in range(8):
-        words = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in bit_points(pattern(codes), bit))
+        corners = bit_points(pattern(codes), bit, setup)
+        words = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in corners)
         lines.append(f"vpattern{bit} pattern{bit} 0 pwl({words})")
     return lines
 

@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -50,6 +51,16 @@ def test_staircase_ramps_keep_the_switching_time_and_stay_out_of_the_windows():
             assert stop - start == pytest.approx(stimulus.HOLD_EDGE)
             assert round((start + stop) / 2 * 1e12) in middles
             assert not np.any((starts < round(stop * 1e12)) & (stops > round(start * 1e12)))
+
+
+@pytest.mark.parametrize("name", ["wave", "supply"])
+def test_sine_records_change_d_with_the_falling_clock_edge(tmp_path, name):
+    subprocess.run([sys.executable, "scripts/stimulus.py", str(tmp_path), name], check=True, capture_output=True)
+    lines = (tmp_path / f"{name}.inc").read_text().splitlines()
+    falls = {round(stimulus.PERIOD / 2 * 1e12), round((stimulus.PERIOD / 2 + stimulus.EDGE) * 1e12)}
+    changes = [time for line in lines if line.startswith("vpattern") for time, _ in corners(line)[1:]]
+    assert changes
+    assert {round((time - stimulus.FIRST_EDGE) * 1e12) % round(stimulus.PERIOD * 1e12) for time in changes} == falls
 
 
 def test_wave_command_lists_every_kit_cell_of_its_decks(tmp_path, monkeypatch):

@@ -182,6 +182,9 @@ def test_supply_window_is_one_whole_cycle_of_changes():
     changes = sorted((codes[k - 1], codes[k]) for k in inside)
     cycle = codes[2:]
     assert changes == sorted((cycle[k - 1], cycle[k]) for k in range(len(cycle)))
+    pattern = stimulus.pattern(codes)
+    inside = [k for k in range(1, len(pattern)) if start <= stimulus.edge(k) - stimulus.SINE_SETUP < stop]
+    assert sorted((pattern[k - 1], pattern[k]) for k in inside) == changes
 
 
 def test_output_within_its_band_throughout_fails():
