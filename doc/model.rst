@@ -265,11 +265,42 @@ Fault
 -----
 
 tests/faults/binary_ports_swapped.patch crosses the 8-LSB and 4-LSB switches' unit array ports in
-cells/mitcas.spice, so D3 steers 4 LSB and D2 steers 8 LSB. The row sndr must fail on it.
+cells/mitcas.spice, so D3 steers 4 LSB and D2 steers 8 LSB. The project's row sndr_nominal must fail on it: it
+reads the model's SNDR with every device nominal, one run at each corner, and holds it to the specification's
+47 dB, so the fault reruns three model runs where the sndr row's samples take nine.
 
 ``signoff sim signoff/mitcas.toml model --corner tt,ss_cold,ff_hot --samples 3`` on a scratch copy of the tree
 with the patch applied, on 2026-12-20, read sndr_db of 31.52 dB in every run (sfdr_dbc 40.49 to 40.52 dBc), so the
-row fails at every corner. The nine runs took 1.09 to 2.16 CPU minutes each, 14.1 in all. With the tail in the
+sndr row failed at every corner. The nine runs took 1.09 to 2.16 CPU minutes each, 14.1 in all. With the tail in the
 model, ``signoff sim signoff/mitcas.toml model --corner tt --samples 2 -j 1`` on a scratch copy with the patch
 applied, the same day, read 31.520 and 31.523 dB (sfdr_dbc 40.491 and 40.519 dBc); the other corners were not
 rerun.
+
+Since the unit drivers take the gated clock DCLK, the patch's context names it. ``signoff sim
+signoff/mitcas.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1`` on 2026-12-21 read sndr_nominal's
+sndr_db as below, and ``signoff sim signoff/mitcas.toml model --corner tt --samples 0 -j 1`` on a scratch copy with
+the patch applied read 31.523 dB (sfdr_dbc 40.507 dBc), so the row fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nominal devices
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sndr_db (at least 47)
+     - 50.914
+     - 50.894
+     - 50.906
+   * - sfdr_dbc
+     - 67.212
+     - 67.207
+     - 67.217
+   * - CPU minutes (blocks and noise)
+     - 1.59
+     - 1.88
+     - 1.20
+   * - with the patch applied: sndr_db
+     - 31.523
+     -
+     -
