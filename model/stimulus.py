@@ -4,13 +4,14 @@ PERIOD = 50e-9
 FIRST_EDGE = 50e-9
 WARMUP = 4
 SETUP = 12.5e-9
-LAUNCH = 25e-9
+LAUNCH = PERIOD / 2
 EDGE = 1e-9
 WINDOW = (10e-9, 1e-9)
 LSB_VOLTS = 3.90625e-6 * 500
 HOLD = 60e-9
 HOLD_START = 200e-9
 HOLD_WINDOW = (15e-9, 2e-9)
+HOLD_EDGE = 5e-9
 
 
 def edge(index):
@@ -43,9 +44,9 @@ def supply_codes(samples=SUPPLY_SAMPLES):
 
 
 def supply_window(samples=SUPPLY_SAMPLES):
-    """(start, stop) of one whole sine cycle of supply_codes: from 20 ns before the clock edge that samples
-    the cycle's first code, after the lead-in's D change and falling edge, for samples clocks."""
-    start = edge(WARMUP + 2) - 20e-9
+    """(start, stop) of one whole sine cycle of supply_codes, for samples clocks: from 5 ns before the falling
+    edge, and the D change with it, that precede the clock edge sampling the cycle's first code."""
+    start = edge(WARMUP + 2) - LAUNCH - 5e-9
     return start, start + samples * PERIOD
 
 
@@ -94,7 +95,8 @@ def bit_sources(codes, level="{dvdd}"):
     """PWL sources for D0..D7 on nodes pattern0..pattern7."""
     lines = []
     for bit in range(8):
-        words = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in bit_points(pattern(codes), bit))
+        corners = bit_points(pattern(codes), bit)
+        words = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in corners)
         lines.append(f"vpattern{bit} pattern{bit} 0 pwl({words})")
     return lines
 
@@ -120,8 +122,9 @@ def hold_windows(count=256):
     return ends - HOLD_WINDOW[0], ends - HOLD_WINDOW[1]
 
 
-def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern", low="0"):
-    """PWL sources, one a unit bit, that apply each word of unit bits from its start time on.
+def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern", low="0", ramp=EDGE):
+    """PWL sources, one a unit bit, that apply each word of unit bits from its start time on, each change a ramp
+    of the given length.
 
     Each source runs from node high to node low, each of which takes the bit's index (ground does not).
     """
@@ -130,7 +133,7 @@ def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern",
         points = [(0.0, words[0][index])]
         for start, word in zip(starts[1:], words[1:]):
             if word[index] != points[-1][1]:
-                points += [(start, points[-1][1]), (start + EDGE, word[index])]
+                points += [(start, points[-1][1]), (start + ramp, word[index])]
         text = " ".join(f"{time * 1e12:.0f}p {level if value else 0}" for time, value in points)
         ground = "0" if low == "0" else f"{low}{index}"
         lines.append(f"{name}{index} {high}{index} {ground} pwl({text})")
@@ -138,9 +141,16 @@ def word_sources(words, starts, level="{dvdd}", name="vpattern", high="pattern",
 
 
 def staircase_sources(count=256, level="{dvdd}", name="vpattern", low="0"):
-    """PWL sources that step the unit bits through every code in turn."""
+    """PWL sources that step the unit bits through every code in turn.
+
+    Each change is a ramp of HOLD_EDGE centred where a ramp of EDGE from the code's hold start has its middle, so the
+    buffers switch as they would on the shorter ramp, and it starts as the window before it closes. ngspice steps
+    through the slower ramp in about a third fewer iterations.
+    """
     codes = range(count)
-    return word_sources([unit_bits(code) for code in codes], [hold_start(code) for code in codes], level, name, low=low)
+    lead = (HOLD_EDGE - EDGE) / 2
+    starts = [hold_start(code) - lead for code in codes]
+    return word_sources([unit_bits(code) for code in codes], starts, level, name, low=low, ramp=HOLD_EDGE)
 
 
 UNIT_VOLTAGES = (0.0, 0.5)

@@ -1,8 +1,10 @@
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import stimulus
@@ -32,6 +34,33 @@ def test_test_read_windows_follow_the_stimulus():
 def test_stimulus_exists_for_each_record(name):
     included = re.findall(r"(?m)^\.include \.\./build/stimulus/(\w+)\.inc", deck(name))
     assert included, f"{name} includes no generated stimulus"
+
+
+def corners(line):
+    """(time, level) corners of a PWL source line, levels as written."""
+    words = re.search(r"pwl\((.*)\)", line)[1].split()
+    return [(float(time[:-1]) * 1e-12, level) for time, level in zip(words[::2], words[1::2])]
+
+
+def test_staircase_ramps_keep_the_switching_time_and_stay_out_of_the_windows():
+    starts, stops = (np.round(bound * 1e12) for bound in stimulus.hold_windows())
+    middles = {round((stimulus.hold_start(code) + stimulus.EDGE / 2) * 1e12) for code in range(1, 256)}
+    for line in stimulus.staircase_sources():
+        changes = corners(line)[1:]
+        for (start, _), (stop, _) in zip(changes[::2], changes[1::2]):
+            assert stop - start == pytest.approx(stimulus.HOLD_EDGE)
+            assert round((start + stop) / 2 * 1e12) in middles
+            assert not np.any((starts < round(stop * 1e12)) & (stops > round(start * 1e12)))
+
+
+@pytest.mark.parametrize("name", ["wave", "supply"])
+def test_sine_records_change_d_with_the_falling_clock_edge(tmp_path, name):
+    subprocess.run([sys.executable, "scripts/stimulus.py", str(tmp_path), name], check=True, capture_output=True)
+    lines = (tmp_path / f"{name}.inc").read_text().splitlines()
+    falls = {round(stimulus.PERIOD / 2 * 1e12), round((stimulus.PERIOD / 2 + stimulus.EDGE) * 1e12)}
+    changes = [time for line in lines if line.startswith("vpattern") for time, _ in corners(line)[1:]]
+    assert changes
+    assert {round((time - stimulus.FIRST_EDGE) * 1e12) % round(stimulus.PERIOD * 1e12) for time in changes} == falls
 
 
 def test_wave_command_lists_every_kit_cell_of_its_decks(tmp_path, monkeypatch):
