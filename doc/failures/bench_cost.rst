@@ -416,3 +416,330 @@ CI run above. The change made those two benches cheaper, so the total moved with
 the design (the other benches were not compared on the same day), and on the standard two-core machine this
 sign-off does not land within CI's limit. The test integration with gated clocks and the
 other levers of the plan's next stage are the cure; none is built yet.
+
+Long records on two cores
+-------------------------
+
+The whole sign-off must end within 90 minutes on two cores, about 165 CPU minutes. Of the records that ran over,
+dc_linearity (13 runs), model_agree (6) and wave (3) had 2.5, 2.5 and 5 CPU minutes a run left to them, 7 for wave
+at tt with its supply deck, against 3.6 to 4.5, 3.8 to 4.6 and 6.5 to 6.7 (9.9 at tt) in the two-core run above.
+All runs below are ``signoff sim signoff/mitcas.toml BENCH --corner CORNER -j 1``, with ``--samples 2`` or
+``--samples 0`` for the benches whose rows have samples, on 2026-12-21, on the tree whose logic gates the drivers'
+and the comparator's clocks; the trials ran on scratch copies with the change made. One to three of them ran at
+once, with other simulations sharing the eight cores. Iterations are ngspice's transient iterations from
+``rusage all``; seconds are its elapsed time.
+
+.. list-table:: Before, at tt
+   :header-rows: 1
+
+   * - Run
+     - Points (rejected)
+     - Iterations
+     - Seconds
+   * - dc_linearity, nominal, samples 1 and 2
+     - 4,399 (0) each
+     - 23,224; 23,192; 23,052
+     - 187; 204; 185
+   * - model_agree's staircase, samples 1 and 2
+     - 4,399 (0) each
+     - 23,429; 23,422
+     - 213; 187
+   * - model_agree's unit currents (two operating points)
+     -
+     - 1,978; 2,433 (all of them the operating points')
+     - 13.1; 12.0
+   * - wave's sine record
+     - 5,480 (750)
+     - 27,948
+     - 299
+   * - wave's block deck (three operating points and the held step)
+     - 685 (88)
+     - 2,345, and 1,901 in the operating points
+     - 49
+   * - wave's supply deck
+     - 887 (136)
+     - 6,099, and 958 in the operating point
+     - 313, of which 60 reading the netlist and 37 the operating point
+
+Where the points go:
+
+- The staircase takes 17 points a code. After each breakpoint ngspice cuts the step to a tenth of the one before
+  and lets it at most double at each point, so a 1 ns bit ramp, a breakpoint at either end, costs 9 points to
+  2 ns after its start and 8 more while the step grows back to the 20 ns limit. A point of the quiet hold costs
+  2 iterations (a 2 us record with no code change: 108 points, 214 iterations); the rest of a code's 90
+  iterations is the Newton work of the switching. That work does not follow the number of units that switch:
+  48 codes alternating between 0 and 1 (one unit) took 3,086 iterations and between 7 and 8 (four units) 3,091,
+  with 5 ns ramps; the same breakpoints with no unit switched took 1,162.
+- The sine record takes 76 points a clock: 27 in the 5 ns after the rising edge, where the units switch, 29 in
+  the 5 ns after the falling edge, where the logic launches the word and the drivers' latches close, and 13 in
+  the 12.5 ns after the D change before the next rising edge.
+- The supply deck solves 26,414 equations against the sine record's 7,650, since its logic is kit-cell
+  transistors, at about 38 ms an iteration against 10.
+
+Each change was tried on the first 48 codes of the staircase at tt, nominal (33 codes at ss_cold), or on the
+whole sine record or supply deck at tt, and compared with the same record before it, code by code or sample by
+sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record, change
+     - Points (rejected)
+     - Iterations
+     - Figures against before
+     - Kept
+   * - staircase, 48 codes, as it was
+     - 824
+     - 4,311
+     -
+     -
+   * - staircase, abstol 1 nA
+     - 824
+     - 4,328
+     - every code within 0.00002 LSB
+     -
+   * - staircase, maximum step 60 ns
+     - 817
+     - 4,307
+     - within 0.0004 LSB
+     -
+   * - staircase, 3, 4 and 5 ns ramps centred on the 1 ns ramp's middle
+     - 644, 629, 584
+     - 3,365, 3,063, 2,950
+     - within 0.0002, 0.0004 and 0.0006 LSB
+     - 5 ns
+   * - staircase, bits as behavioural sources, which set no breakpoints (5 ns ramps)
+     - 197 (19)
+     - 4,357
+     - 0.29 LSB off
+     -
+   * - the same with one breakpoint a code, 2 ns before each ramp
+     - 492 (19)
+     - 3,139
+     - within 0.0023 LSB
+     -
+   * - 5 ns ramps and reltol 2e-3; rshunt 1e12; maximum step 40 ns
+     - 582; 584; 578
+     - 2,880; 2,950; 2,938
+     - within 0.0006 LSB
+     -
+   * - 5 ns ramps and backward Euler (maxord=1)
+     - 1,509 (572)
+     - 12,641
+     - within 0.0013 LSB
+     -
+   * - 5 ns ramps and ``.options bypass=1``
+     - 584
+     - 2,952, load time 16 s against 26
+     - IOUTN codes moved up to 0.134 LSB
+     -
+   * - 5 ns ramps with the bits driving the data pins without the kit buffers
+     - 607
+     - 3,182
+     - within 0.0008 LSB
+     -
+   * - staircase, 33 codes at ss_cold: 1 ns, 3 ns and 5 ns ramps
+     - 569, 486, 446 (17)
+     - 3,097, 2,568, 2,670
+     - within 0.0010 and 0.0015 LSB
+     -
+   * - 5 ns ramps at ss_cold and trtol 1000
+     - 402
+     - 2,774
+     - within 0.0037 LSB
+     -
+   * - model_agree's unit currents as one DC sweep of two points, set up by ``alter`` in place of ``alterparam``
+       and ``reset``
+     -
+     - about 1,800 in place of 1,978
+     - the same figures; 22 to 24 s in place of 13 on a busier machine
+     -
+   * - the staircase's operating point by source stepping alone (gminsteps=0); by gmin ladders of 4 and 10 steps,
+       which both fell back to source stepping
+     -
+     - 722; 924; 958 in place of 977
+     - not tried on the unit currents, whose operating points are the model's figures
+     -
+   * - sine record, as it was
+     - 5,480 (750)
+     - 27,948
+     - sample_err_lsb 0.05863, wave_model_err_lsb 0.01441
+     -
+   * - sine record, D changed with the falling clock edge in place of 12.5 ns before the rising one
+     - 4,711 (702)
+     - 24,535
+     - 0.05867, 0.01437
+     - yes
+   * - and xtrtol 10; 20
+     - 4,505 (561); 4,017 (267)
+     - 22,774; 20,126
+     - 0.06767, 0.00602; 0.06910, 0.00456
+     -
+   * - and maximum step 10 ns
+     - 4,595 (709)
+     - 24,371
+     - 0.05861, 0.01461
+     -
+   * - and clock and D ramps of 0.2 ns
+     - 5,069 (847)
+     - 26,137
+     - 0.06197, 0.01108
+     -
+   * - and the record ended at the clock edge after its last window, 50 ns sooner
+     - 4,659 (698)
+     - 24,302
+     - 0.05867, 0.01437
+     - yes
+   * - supply deck, as it was
+     - 887 (136)
+     - 6,099
+     - supply_ma 1.42305
+     -
+   * - supply deck, trtol 20
+     - 708 (45)
+     - 5,061
+     - 1.42992
+     -
+   * - supply deck, D changed with the falling clock edge
+     - 763 (139)
+     - 5,349
+     - 1.42341
+     - yes
+   * - and trtol 20; 50
+     - 602 (41); 518 (23)
+     - 4,356; 3,603
+     - 1.42442; 1.43120
+     - 20
+
+The staircase's ramps are now 5 ns, centred where the 1 ns ramps had their middle, so each bit crosses the
+buffers' threshold when it did; each ramp starts as the window before it closes. ngspice then takes the
+switching in one 2 ns step and needs a third fewer iterations; model_agree builds the same staircase. At ss_cold
+the gain is smaller: the first steps after each ramp reject a point at every code that turns the 1-LSB unit off,
+and a 3 ns ramp there would save a little more, but less at tt, where eleven of the thirteen dc_linearity runs
+are. The settled end of each hold is what is read, and the window that reads it is unchanged.
+
+In the sine records D now changes with the clock's falling edge, 25 ns before the rising edge that samples it, and
+the two share their breakpoints; the logic takes D only on the rising edge. The supply window starts 5 ns before
+the falling edge that precedes the cycle's first sampling edge, so it still holds each of the cycle's D changes,
+falling edges and output changes once. The sine record now ends at the clock edge after its last sample window,
+50 ns sooner, which left every sample's mean as it was to the last digit; with D on the falling edge the sample means
+lie within 0.0010 LSB of those before. The sine record's trapezoidal steps are left at trtol 7: 10 moved
+sample_err_lsb by 0.009 LSB. The supply deck's mean over a whole cycle moved 0.1 % at trtol 20 and 0.6 % at 50, so
+it runs at 20.
+
+Results, before and after, at each corner the rows name; figures must stay within 0.005 LSB (inl_lsb, dnl_lsb,
+inl_err_lsb, sample_err_lsb, wave_model_err_lsb) and 1 % (supply_ma):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figures before
+     - Figures after
+     - Iterations before
+     - Iterations after
+   * - dc_linearity, tt, nominal
+     - inl_lsb 0.02283, dnl_lsb 0.03091
+     - 0.02288, 0.03070
+     - 23,224
+     - 16,029
+   * - dc_linearity, tt, samples 1 and 2
+     - 0.05964, 0.06217; 0.14152, 0.07000
+     - 0.05961, 0.06264; 0.14153, 0.06998
+     - 23,192; 23,052
+     - 15,984; 16,014
+   * - dc_linearity, ss_cold
+     - 0.01678, 0.02620
+     - 0.01775, 0.02678
+     - 23,745
+     - 20,227 (128 rejected)
+   * - dc_linearity, ff_hot
+     - 0.03011, 0.03640
+     - 0.03017, 0.03665
+     - 22,896
+     - 15,920
+   * - model_agree, tt, samples 1 and 2
+     - inl_err_lsb 0.00888, 0.01001
+     - 0.00865, 0.00965
+     - 23,429; 23,422
+     - 16,209; 16,263
+   * - model_agree, ss_cold
+     - 0.01040, 0.01164
+     - 0.01092, 0.01224
+     - 23,497; 22,511
+     - 22,172; 19,617
+   * - model_agree, ff_hot
+     - 0.00610, 0.00710
+     - 0.00689, 0.00762
+     - 23,521; 23,519
+     - 16,352; 16,133
+   * - wave, tt
+     - sample_err_lsb 0.05863, wave_model_err_lsb 0.01441, supply_ma 1.42305
+     - 0.05867, 0.01437, 1.42442
+     - 27,948 and 6,099
+     - 24,302 and 4,356
+   * - wave, ss_cold
+     - 0.07587, 0.00351
+     - 0.07592, 0.00348
+     - 28,231
+     - 24,861
+   * - wave, ff_hot
+     - 0.05350, 0.01418
+     - 0.05340, 0.01439
+     - 28,153
+     - 25,073
+
+Every row that reads these figures stays met. sample_check_lsb, model_agree's one-unit check, reads 0.0004 to
+0.0009 LSB in place of 0.0003 to 0.0005, against its 0.02.
+
+Runs of the decks as they were and as they are, made in pairs at the same time (the seconds of one pair compare,
+those of different pairs do not), took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Seconds before
+     - Seconds after
+   * - dc_linearity, tt, nominal and sample 1
+     - 253; 272
+     - 176; 186
+   * - dc_linearity, tt, nominal, an hour later
+     - 245
+     - 180
+   * - model_agree, tt, samples 1 and 2 (whole session)
+     - 254; 248
+     - 180; 173
+   * - model_agree, tt, sample 1, an hour later
+     - 268
+     - 195
+   * - wave, tt (sine record, block deck, supply deck)
+     - 313, 48, 282: 643
+     - 272, 49, 225: 546
+   * - wave, tt, an hour later
+     - 340, 56, 336: 732
+     - 283, 52, 268: 603
+   * - wave, ss_cold (sine record, block deck)
+     - 308, 54
+     - 276, 56
+   * - wave, ff_hot (sine record, block deck)
+     - 309, 51
+     - 268, 33
+
+A dc_linearity run now takes about 0.70 of its time before, a model_agree run about 0.71 at tt and ff_hot (its
+fixed part, the netlist, the operating points and the unit currents, is about 40 of its 180 s) and about 0.9 at
+ss_cold, and a wave run about 0.84 at tt and 0.84 to 0.92 at the others. Applied to the two-core run above, that is
+about 2.5 to 3.2 CPU minutes a dc_linearity run, 2.7 to 3.3 a model_agree run at tt and ff_hot, 8.3 for wave at tt
+and 5.6 to 6.0 at ss_cold and ff_hot. With the model fault's reruns cut from nine model runs to three, less the
+three runs that the row sndr_nominal adds (Error-and-noise model, section Fault), the four changes save about 30
+CPU minutes a sign-off, where the two-core bound needs about 40 from these records. Still open: dc_linearity over
+2.5 minutes in its slower runs, model_agree over 2.5, and wave over 5 and 7; the staircase's Newton work at each
+code change and the sine record's trapezoidal steps at trtol 7 are most of what remains, and neither moved here
+without moving the figures. Left for later: D changed with the falling clock edge in ramp and settle, which saved
+9 % of ramp's iterations in its trial (section Mends).
+
+Two failures came up on the way. On this tree the wave bench's supply deck stops at the first kit cell that the
+gated logic added (sky130_fd_sc_hd__or4_1), since the wave command's cell list predates them, and the test of that
+list fails; the wave runs here used a scratch copy with the list extended. The model's planted fault no longer
+applied to the netlist (The model's planted fault no longer applied).
+
