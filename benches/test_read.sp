@@ -134,9 +134,8 @@ save @m.xdut.xcore.xanalog.xswitch13.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xd
 save @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xanalog.xswitch14.xswitcht.msky130_fd_pr__pfet_01v8[ibd]
 
 * end at the rise of IRST after the second conversion, one clock after its frame
-* hold the step to 5 ns: at 25 ns one count of the first mismatch sample at tt moved by one
 stop when time > $read_watch when v(xdut.irst) > 0.7
-tran 1n $read_stop 0 5n
+tran 1n $read_stop 0 25n
 rusage all
 wrdata readout.txt v(clk) v(sdo)
 wrdata integrator.txt v(xdut.xcore.vint) v(xdut.xcore.xanalog.vcm) v(xdut.cmp)

@@ -86,11 +86,12 @@ Two commands do all the set-up:
 | `make` | builds everything (the logic netlists, the benches' stimulus, the unit array's GDS and its extraction, with the array's area, source-path and net-capacitance printouts) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), and the model's prediction of that record; it prints the two rows it measures (function_wave and wave_model) and the path of the plot it writes, build/wave_tt.png |
 | `make test` | runs the measurement code's tests (pytest), then `signoff run` whole on each configuration in signoff/ |
 
-Two more targets make records too long for CI, whose results are kept in doc/:
+Three more targets make records too long for CI, whose results are kept in the README and doc/:
 
 | Command | What it does |
 |---|---|
 | `make crossed` | runs each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (signoff/crossed/mitcas.toml, doc/crossed_corners.rst) |
+| `make read-samples` | reads eight mismatch samples of the project's own seed (7) at ff_hot and ss_cold in test mode (16 test_read runs, four at once) and prints each reading with its two counts, their expected values and its error against the DC difference, the worst, and the misses; it fails on a miss or on a run that left no reading |
 | `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); 121.5 CPU minutes, 37 minutes with four runs at once, on 2026-12-20, on the array as first drawn: it has not been run on the half-area array |
 
 `make flow` runs the flow bench's script alone, into build/flow: the logic through the stock OpenROAD flow on sky130hd
