@@ -735,11 +735,76 @@ three runs that the row sndr_nominal adds (Error-and-noise model, section Fault)
 CPU minutes a sign-off, where the two-core bound needs about 40 from these records. Still open: dc_linearity over
 2.5 minutes in its slower runs, model_agree over 2.5, and wave over 5 and 7; the staircase's Newton work at each
 code change and the sine record's trapezoidal steps at trtol 7 are most of what remains, and neither moved here
-without moving the figures. Left for later: D changed with the falling clock edge in ramp and settle, which saved
-9 % of ramp's iterations in its trial (section Mends).
+without moving the figures. D now changes with the falling clock edge in every record (next section).
 
-Two failures came up on the way. On this tree the wave bench's supply deck stops at the first kit cell that the
-gated logic added (sky130_fd_sc_hd__or4_1), since the wave command's cell list predates them, and the test of that
-list fails; the wave runs here used a scratch copy with the list extended. The model's planted fault no longer
-applied to the netlist (The model's planted fault no longer applied).
+Two failures came up on the way. The wave bench's supply deck stopped at the first kit cell that the gated logic
+added (sky130_fd_sc_hd__or4_1), since the wave command's cell list predated them; these runs used a scratch copy
+with the list extended, and the list has since been brought up to the netlist. The model's planted fault no
+longer applied to the netlist (The model's planted fault no longer applied).
+
+Quiet test integration
+----------------------
+
+The gated clocks leave the drivers and the comparator without an edge through setup and integration, so a test
+reading's clocks there carry only the clock pin's own edges. A profile of the readout at tt, mismatch sample 1
+(``signoff sim signoff/mitcas.toml test_read --corner tt``, 2026-12-21, each accepted time point counted by the
+clock it falls in from the readout's record) showed where its time points went:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points a clock, quiet / de-integration
+     - Readout iterations
+     - Readout points
+   * - before the gated clocks (CI run of 2026-12-20)
+     - 46 to 50 in every phase
+     - 83,953
+     - 15,688
+   * - gated clocks, clock and code through kit buffers
+     - 28 to 30 / 56
+     - 64,739
+     - 13,504
+   * - and the readout's steps up to 25 ns
+     - the same
+     - 60,096
+     - 12,431
+   * - the tester's pins through 50 ohm in place of kit buffers (scratch, a new sample)
+     - 26 to 28 / 56
+     - 48,312
+     - 12,812
+
+A quiet clock still takes about 28 points, set by the clock source's breakpoints: the step restarts at each
+corner of the 1 ns edge and doubles from 0.05 ns up to the step limit. With the clock pin driven through a kit
+buffer, Newton needed about 4.3 iterations a point, since the buffer's own devices switch through each edge;
+through 50 ohm it needs about 2.9 (2 us of readout: 12,157 and 7,725 iterations for 2,827 and 2,708 points). The
+comparator's reset and decision add about 28 points to every de-integration clock, over half of the readout's
+points. The staircase's code changes now ride the clock's falling edge too, which took its iterations from
+10,789 to 8,937 at tt.
+
+The benches' tester therefore drives clock, code and test through 50 ohm with 1 ns edges, the logic's outputs
+still reach the analog blocks through kit buffers, and every record launches its code bits with the clock's
+falling edge. With the two-stage comparator the readout at 25 ns steps read the same counts as at 5 ns (tt,
+sample 1: 58 and 66). The kit buffers held devices with mismatch ahead of the converter in each deck, so
+removing them gives each seed a new mismatch sample of the converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, tt, 2026-12-21
+     - Iterations before
+     - Iterations after
+     - Figure after
+   * - test_read, sample 1 (staircase and readout)
+     - 10,789 and 64,739
+     - 8,937 and 47,585
+     - read error 0.0025 LSB
+   * - settle
+     - 8,380
+     - 7,520
+     - settle_ns 15.00
+   * - ramp
+     - not kept (19.1 minutes in the CI run of 2026-12-20)
+     - 81,880 (890 s with seven other simulations on the eight cores)
+     - max_err_lsb 0.0228
 
