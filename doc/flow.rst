@@ -54,7 +54,8 @@ Flow settings
    * - HOLD_SLACK_MARGIN
      - 0.1 ns
    * - CORE_UTILIZATION, PLACE_DENSITY
-     - 40 %, 0.6
+     - 40 %, 0.45, which spreads the cells inside the same core: at 0.6 the detailed router spent 4.4 CPU
+       minutes clearing met1 shorts at pin access, at 0.45 2.2
    * - SYNTH_ARGS
      - -nofsm, so the phase register keeps its binary code as in the transistor netlists
    * - PRE_GLOBAL_PLACE_TCL
@@ -241,14 +242,12 @@ SDO load").
 Results
 -------
 
-``python3 scripts/flow.py --out /work/runs/logic/flow4 --cores 2`` (the flow bench's command, as ``make flow``
-runs it) on 2026-12-21 printed the figures below in 9.2 CPU minutes of the flow's own, on a machine shared with
-other work. The tree before the gated clocks took 3.4 CPU minutes there on the same day (``python3
-scripts/flow.py --out /work/runs/logic/flow_base --cores 2`` on a checkout of it), and printed the figures of
-2026-12-20 again. Global and detailed routing take the difference: the logic holds 83 more cells in the
-project's synthesis, among them dclk's enable, which compares the 36 outputs to the unit latches with their
-next values; the global route's wire grew from 10.4 to 16.8 mm, and the first detailed routing pass left 324
-violations against 79.
+``python3 scripts/flow.py --out /work/runs/flow_pd45 --cores 2`` (the flow bench's command, as ``make flow``
+runs it) on 2026-12-21 printed the figures below in 4.9 CPU minutes of the flow's own, on a machine shared with
+other work. With dclk's enable comparing all 36 outputs to the unit latches with their next values, and a
+placement density of 0.6, the flow had taken 9.2 CPU minutes; with the enable on the 20 unit bits alone it took
+7.4 at 0.6, nearly all of it in routing (the first detailed routing pass left 141 violations, 73 of them met1
+shorts), and 4.9 at 0.45. The tree before the gated clocks took 3.4 CPU minutes on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -259,15 +258,15 @@ violations against 79.
      - Outputs to the unit latches, setup (ns)
      - Outputs to the unit latches, hold (ns)
    * - slow (ss_100C_1v60)
-     - 2.647
-     - 0.455
-     - 21.612
-     - 1.403
+     - 2.624
+     - 0.478
+     - 21.787
+     - 1.409
    * - fast (ff_n40C_1v95)
      - 4.105
-     - 0.118
-     - 22.488
-     - 0.788
+     - 0.127
+     - 22.496
+     - 0.793
 
 .. list-table::
    :header-rows: 1
@@ -275,19 +274,19 @@ violations against 79.
    * - Figure
      - Value
    * - setup_slack_ns (logic_setup, at least 0)
-     - 2.6471, on irst, whose 5 ns budget binds
+     - 2.6239, on irst, whose 5 ns budget binds
    * - hold_slack_ns (logic_hold, at least 0)
-     - 0.1181, at the fast corner, from d[1]
+     - 0.1273, at the fast corner
    * - violations (logic_routed, at most 0)
      - 0: no routing, antenna, max-slew, max-capacitance or max-fanout violation in the flow's final reports
    * - cells
-     - 664 (73 flip-flops, 2 clock gates, 129 taps, 14 clock buffers, 45 clock inverters and 72 repair
-       buffers, 12 of them for hold), 5,024 um^2
+     - 570 (73 flip-flops, 2 clock gates, 102 taps, 16 clock buffers, 43 clock inverters and 71 repair
+       buffers, 15 of them for hold), 4,577 um^2
    * - die
-     - 99.50 um by 99.50 um
+     - 92.98 um by 92.98 um
 
-At the fast corner the outputs to the unit latches change 0.788 ns later than the hold-back and skew require.
-Without the hold-back inverters that margin would be 0.788 - 0.608 = 0.180 ns (arithmetic, not a run), so the
+At the fast corner the outputs to the unit latches change 0.793 ns later than the hold-back and skew require.
+Without the hold-back inverters that margin would be 0.793 - 0.608 = 0.185 ns (arithmetic, not a run), so the
 logic's clock trees, clock-to-output delay and port buffers alone cover dclk's skew there.
 
 What was not run

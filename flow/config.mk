@@ -21,5 +21,5 @@ export HOLD_SLACK_MARGIN = 0.1
 export PRE_GLOBAL_PLACE_TCL = $(MITCAS_ROOT)/flow/clock_ports.tcl
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.45
 
