@@ -113,7 +113,7 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 | layout/ | the unit array's layout script (doc/layout.rst); scripts/array_geometry.py reads its GDS back for the geometry rows |
 | benches/ | one ngspice deck a bench; wave runs two (wave.sp and wave_supply.sp) through scripts/wave_bench.py; logic_bench.sv and logic_reset.sv are the logic's Icarus testbenches, run by scripts/logic_bench.py |
 | model/ | the measurement code (INL and DNL, SNDR and SFDR, dynamic records, the tester's count), the stimulus timing, and the error-and-noise model with the readers of its block runs (doc/model.rst) |
-| scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave, model and logic benches' commands and the plot scripts |
+| scripts/ | the unit sizing script, the netlist generators, the stimulus writer, the wave, model and logic benches' commands, the test-reading records' tables and the plot scripts |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn unit array alone), the locked limits and the pending list; signoff/crossed/ and signoff/read_all/ hold the configurations of the two records outside CI |
 | tests/ | pytest tests, cases the project writes (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | datasheet, design review, logic reference and one note for each design failure (doc/failures/) |
