@@ -38,3 +38,9 @@ same DC sweep), so a quarter count at the input is 25 to 35 mV at the latch. The
 its decision once at each corner, with VINT 5.4 to 6.1 mV below VCM at ff_hot, 1.1 to 1.7 mV above at tt and
 1.1 to 1.6 mV above at ss_cold, each sample's own offset, common to both counts. The second stage draws twice
 the bias current again.
+
+After the fix, ``make read-samples`` on 2026-12-21 read eight samples of seed 7 at ff_hot and at ss_cold (a new
+seed, and the benches' tester now drives through 50 ohm, so these are other dies than those above). The errors
+at ff_hot were 0.0063, 0.0103, 0.0135, 0.0062, 0.0078, 0.0159, 0.0011 and 0.0051 LSB, at ss_cold 0.0012, 0.0040,
+0.0053, 0.0005, 0.0027, 0.0075, 0.0035 and 0.0110 LSB, the worst 0.0159 LSB (1.0 count); the README lists each
+reading with its counts. Before, one of six ff_hot samples came within 0.0013 LSB of the limit.

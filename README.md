@@ -99,6 +99,33 @@ to a routed block, then its setup and hold slack over the slow and fast corners 
 max-slew, max-capacitance and max-fanout violations (doc/flow.rst). It took 4.9 CPU minutes of the flow's own on
 two cores on 2026-12-20.
 
+### Test reading on fresh samples
+
+`make read-samples READ_SAMPLES_JOBS=6` on 2026-12-21, on this tree, read eight mismatch samples of seed 7 at
+ff_hot and at ss_cold: 16 readings, no miss, the worst 0.0159 LSB against the specification's 0.03 (ff_hot,
+sample 70006). Units are numbered from 1; the first count converts the first unit, the second the other, and the
+expected counts take the master as the mean unit, so a sample's master mismatch shifts both alike. The run took
+about 8 minutes a reading with six at once on eight cores.
+
+| Corner | Sample | Units | Count, expected | Count, expected | DC difference (LSB) | Reading (LSB) | Error (LSB) |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 70001 | 1, 12 | 62, 63.00 | 67, 68.40 | 0.0845 | 0.0781 | -0.0063 |
+| ff_hot | 70002 | 2, 9 | 60, 63.30 | 66, 69.96 | 0.1040 | 0.0938 | -0.0103 |
+| ff_hot | 70003 | 8, 6 | 60, 63.20 | 65, 69.06 | 0.0916 | 0.0781 | -0.0135 |
+| ff_hot | 70004 | 4, 15 | 70, 63.89 | 75, 68.49 | 0.0720 | 0.0781 | +0.0062 |
+| ff_hot | 70005 | 11, 10 | 69, 62.85 | 74, 68.35 | 0.0859 | 0.0781 | -0.0078 |
+| ff_hot | 70006 | 9, 4 | 68, 63.06 | 74, 68.04 | 0.0779 | 0.0938 | +0.0159 |
+| ff_hot | 70007 | 7, 14 | 67, 63.37 | 73, 69.30 | 0.0926 | 0.0938 | +0.0011 |
+| ff_hot | 70008 | 11, 15 | 50, 61.67 | 59, 70.35 | 0.1356 | 0.1406 | +0.0051 |
+| ss_cold | 70001 | 1, 12 | 50, 62.07 | 57, 69.15 | 0.1105 | 0.1094 | -0.0012 |
+| ss_cold | 70002 | 2, 9 | 49, 62.45 | 58, 71.20 | 0.1366 | 0.1406 | +0.0040 |
+| ss_cold | 70003 | 8, 6 | 47, 62.34 | 55, 69.99 | 0.1197 | 0.1250 | +0.0053 |
+| ss_cold | 70004 | 4, 15 | 64, 63.22 | 70, 69.26 | 0.0943 | 0.0938 | -0.0005 |
+| ss_cold | 70005 | 11, 10 | 60, 61.90 | 67, 69.08 | 0.1120 | 0.1094 | -0.0027 |
+| ss_cold | 70006 | 9, 4 | 62, 62.13 | 69, 68.66 | 0.1019 | 0.1094 | +0.0075 |
+| ss_cold | 70007 | 7, 14 | 58, 62.56 | 66, 70.34 | 0.1215 | 0.1250 | +0.0035 |
+| ss_cold | 70008 | 11, 15 | 35, 60.37 | 47, 71.66 | 0.1765 | 0.1875 | +0.0110 |
+
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Yosys
 (with read_slang), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
 lacks and calls `make test`. The last line of `signoff run` is its verdict, and only a last line of SIGNOFF PASS
