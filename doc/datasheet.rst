@@ -88,7 +88,7 @@ is VSB, so the gates swing between ground and VSB. These inverters are the level
 every corner, so an input at DVDD holds the inverter's p device off with DVDD - VSB of reverse gate drive, and an
 input at ground turns it on with VSB of drive. The inverter's n device is 2.4 times as wide as its p device, so
 a falling gate turns its switch on before the rising gate turns the other off, and the two gates of a unit cross
-low, at 0.11 of VSB at ss_cold, the slowest case. The switch source S then moves only by the rising gate's
+low, at 0.021 of VSB at ss_cold, the highest crossing. The switch source S then moves only by the rising gate's
 feedthrough. The project's switch_node_rise row holds that rise to 50 mV at every corner, since a moment with
 both switches off raises it by about 100 mV.
 
@@ -107,28 +107,28 @@ both switches off raises it by about 100 mV.
      - 609 mV
      - 325 mV
      - 904 mV
-   * - Clock edge to the slowest gate at 90 % of VSB
-     - 1.16 ns
-     - 1.69 ns
-     - 1.20 ns
+   * - DCLK edge to the slowest gate at 90 % of VSB
+     - 1.29 ns
+     - 1.84 ns
+     - 1.23 ns
    * - Gate crossing, share of VSB (worst edge)
      - 0.006
-     - 0.11
-     - 0.03
+     - 0.021
+     - 0.006
    * - Rise of S above its level before the edge
-     - 22.2 mV
-     - 24.8 mV
-     - 23.5 mV
+     - 22.5 mV
+     - 25.2 mV
+     - 19.0 mV
    * - Charge from VSB, one switch-on and one switch-off
      - 130 fC
-     - 142 fC
-     - 105 fC
-   * - Hold margin of the latch, word launched on the falling edge
-     - 658 ps
-     - 1,223 ps
-     - 701 ps
+     - 141 fC
+     - 117 fC
+   * - Hold margin of the latch, word launched on the falling edge, DCLK through a kit clock gate
+     - 640 ps
+     - 973 ps
+     - 523 ps
 
-The charge drawn from VSB for a pair of edges, gate charge and crowbar current together, is at most 142 fC, so a
+The charge drawn from VSB for a pair of edges, gate charge and crowbar current together, is at most 141 fC, so a
 unit toggling every clock at 20 MHz draws at most 1.4 uA from VSB. VSB sits 22 mV (ss_cold) to 82 mV (ff_hot)
 above the on switch's source, so an off switch's gate is at or slightly above its source.
 
@@ -145,21 +145,21 @@ VSB by about 10 mV per volt (ss_cold), so it carries a small tail after the step
      - ss_cold
      - ff_hot
    * - VSB droop at the edge
-     - 17.2 mV
-     - 19.1 mV
-     - 15.9 mV
+     - 15.3 mV
+     - 19.0 mV
+     - 14.7 mV
    * - IOUTP above its final value, 60 ns after the edge
-     - 0.034 LSB
-     - 0.052 LSB
-     - 0.032 LSB
+     - 0.041 LSB
+     - 0.062 LSB
+     - 0.030 LSB
    * - IOUTP above its final value, 200 ns after the edge
-     - 0.0085 LSB
-     - 0.0116 LSB
-     - 0.0061 LSB
+     - 0.0076 LSB
+     - 0.0117 LSB
+     - 0.0063 LSB
 
-The driver figures are from ``signoff sim signoff/mitcas.toml driver --corner tt,ss_cold,ff_hot -j 2`` and the
-settle figures from ``signoff sim signoff/mitcas.toml settle --corner tt,ss_cold,ff_hot -j 2``, both with the
-array extracted, on 2026-12-20.
+The driver figures (one unit's driver and switches as schematics, DCLK through a kit dlclkp_4) and the settle
+figures (the whole circuit with the array extracted) are from the driver and settle runs of the CI run of
+2026-12-21.
 
 Test mode and the tester's procedure
 ------------------------------------
@@ -334,7 +334,7 @@ Results
 -------
 
 Every figure below is from the ``signoff run`` of signoff/mitcas.toml and signoff/unit_array.toml that .ci/run
-made on a clean clone on 2026-12-20, restricted to two cores (SIGNOFF PASS for both). "Extracted array" means the
+made on a clean clone on 2026-12-21, restricted to two cores (SIGNOFF PASS for both). "Extracted array" means the
 drawn half-area unit array as
 Magic extracts it (capacitance only) with every other block as its schematic with estimated wire loads;
 "schematic" marks a bench of blocks without the array (the integrator and comparator, the unit driver). The model rows come from the
@@ -351,7 +351,7 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - Source
    * - INL, DC, 256 codes, both outputs (inl)
      - 0.75 LSB
-     - 0.030 LSB (ff_hot); 0.023 tt, 0.017 ss_cold
+     - 0.030 LSB (ff_hot); 0.023 tt, 0.018 ss_cold
      - extracted array
    * - INL, ten mismatch samples at tt (inl_mismatch)
      - 0.75 LSB
@@ -359,7 +359,7 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - extracted array
    * - DNL, DC (dnl)
      - 0.5 LSB
-     - 0.036 LSB (ff_hot)
+     - 0.037 LSB (ff_hot)
      - extracted array
    * - DNL, ten mismatch samples at tt (dnl_mismatch)
      - 0.5 LSB
@@ -375,11 +375,11 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - extracted array
    * - Settling to 0.5 LSB, every step of both outputs (settling)
      - 40 ns
-     - 14.79 ns (ss_cold)
+     - 15.99 ns (ss_cold)
      - extracted array
    * - Supply current, AVDD plus DVDD, 20 MS/s sine (supply_current)
      - 2.7 mA
-     - 1.415 mA (tt)
+     - 1.426 mA (tt)
      - extracted array, kit-cell logic
    * - Whole circuit, 256-code ramp at 20 MS/s (function_ramp)
      - 1 LSB
@@ -387,11 +387,11 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - extracted array
    * - Whole circuit, sine at 20 MS/s (function_wave)
      - 1 LSB
-     - 0.072 LSB (ss_cold)
+     - 0.076 LSB (ss_cold)
      - extracted array
    * - Test reading against the DC difference, two samples (test_read)
      - 0.03 LSB
-     - 0.0063 LSB (ss_cold sample 1)
+     - 0.0131 LSB (tt sample 1)
      - extracted array
    * - Active-cascode loop phase margin (acas_stability)
      - at least 60 deg
@@ -399,7 +399,7 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - extracted array
    * - Integrator loop phase margin (integrator_stability)
      - at least 60 deg
-     - 81.2 deg (ff_hot)
+     - 80.9 deg (ff_hot)
      - extracted array
    * - VSB loop phase margin (vsb_stability)
      - at least 60 deg
@@ -411,11 +411,11 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - extracted array
    * - SNDR, 1.030 MHz at 20 MS/s, three samples (sndr)
      - at least 47 dB
-     - 50.70 dB (ss_cold sample 3)
+     - 50.68 dB (ss_cold sample 3)
      - model
    * - SFDR, same tone, three samples (sfdr, stretch)
      - at least 60 dBc
-     - 66.95 dBc (ss_cold sample 3)
+     - 66.57 dBc (ss_cold sample 2)
      - model
    * - Model INL against transistor INL, two samples (model_agreement)
      - 0.1 LSB
@@ -423,19 +423,19 @@ Liberty corners (doc/flow.rst). The worst column names the corner or the mismatc
      - model and extracted array
    * - Logic bench failures (logic_bench), checks (logic_bench_checks)
      - 0; at least 256
-     - 0 in 20,328 checks
+     - 0 in 41,962 checks
      - RTL and synthesised netlist
    * - Reset test unknown bits (logic_reset), bits checked (logic_reset_checks)
      - 0; at least 16
-     - 0 of 35,644
+     - 0 of 37,520
      - RTL and synthesised netlist
    * - Setup slack, slow corner, 5 % derate (logic_setup)
      - at least 0 ns
-     - 2.945 ns
+     - 2.624 ns
      - routed logic
    * - Hold slack, fast corner, 5 % derate (logic_hold)
      - at least 0 ns
-     - 0.190 ns
+     - 0.127 ns
      - routed logic
    * - Routing, antenna, max-slew, max-capacitance and max-fanout violations (logic_routed)
      - 0
@@ -461,19 +461,19 @@ Rows of the project's own, in the same run:
      - extracted array
    * - Integrator summing node at the top count (integrator_range)
      - 5 mV
-     - 2.63 mV (ff_hot)
+     - 2.90 mV (ff_hot)
      - schematic
    * - Power-up, 1 us AVDD ramp: switch sources, IOUTP, AVDD current (power_up rows)
      - 1.8 V, 1.8 V, 2.7 mA
      - 1.27 V, 0.62 V, 1.40 mA (ss_cold)
      - extracted array
-   * - Retiming hold margin (retiming_hold)
+   * - Retiming hold margin, clock through a kit clock gate (retiming_hold)
      - at least 300 ps
-     - 658 ps (tt)
+     - 523 ps (ff_hot)
      - schematic
    * - Switch source rise on an edge (switch_node_rise)
      - 50 mV
-     - 26.1 mV (ss_cold)
+     - 25.2 mV (ss_cold)
      - schematic
    * - SDO driver delay into 5 pF (sdo_delay)
      - 5 ns
@@ -481,11 +481,19 @@ Rows of the project's own, in the same run:
      - schematic
    * - IOUTP's tail 60 ns after a full-scale rise (settle_tail)
      - 0.1 LSB
-     - 0.052 LSB (ss_cold)
+     - 0.062 LSB (ss_cold)
      - extracted array
+   * - TSUM's swing through settle's warm-up (test_path_settled)
+     - 1 mV
+     - 0.0062 mV (ff_hot)
+     - extracted array
+   * - SNDR of the model with nominal devices (sndr_nominal)
+     - at least 47 dB
+     - 50.89 dB (ss_cold)
+     - model
    * - Model's prediction of the sine record against the transistors (wave_model)
      - 0.1 LSB
-     - 0.012 LSB (ff_hot)
+     - 0.015 LSB (tt)
      - model and extracted array
    * - Unit current match of the drawn array, ten samples (unit_match)
      - 0.113 LSB
@@ -510,10 +518,10 @@ current is the mean over one cycle of a full-scale 8-sample sine (2.5 MHz) with 
 transistors.
 
 .. image:: plots/linearity_tt_samples.png
-   :alt: INL and DNL of IOUTP, tt, ten mismatch samples, from the CI run of 2026-12-20
+   :alt: INL and DNL of IOUTP, tt, ten mismatch samples, from the CI run of 2026-12-21
 
 .. image:: plots/wave_tt.png
-   :alt: IOUTP through codes 0 and 255 and 64 samples of a sine, tt, from the CI run of 2026-12-20
+   :alt: IOUTP through codes 0 and 255 and 64 samples of a sine, tt, from the CI run of 2026-12-21
 
 .. image:: plots/spectrum_tt_sample_3.png
    :alt: the model's IOUTP spectrum, tt, mismatch sample 3

@@ -319,16 +319,17 @@ switch bias under activity and the array's checks, which come next.
        the latch decided on a few millivolts, where its regeneration and its last decision, not VINT, set the
        result. A second stage, alike, gives 16 to 20 in all; a slow ramp through VCM now changes the decision
        once at every corner where it chattered over 2 to 9 mV (doc/failures/comparator_resolution.rst).
-     - test_read at every corner, both samples; ``make read-samples``: eight samples of seed 7 at ff_hot and
-       ss_cold, each reading and its counts in the README
+     - test_read at every corner, both samples (0.0131 LSB at worst in the CI run of 2026-12-21); ``make
+       read-samples`` on 2026-12-21: eight samples of seed 7 at ff_hot and ss_cold, no miss, the worst 0.0159 LSB,
+       each reading with its counts in the README
    * - F4
      - low
      - Every whole-circuit record started with IRST low at the operating point, so the reset closed onto a
        charged capacitor at the first clock and TSUM swung through the first steps of settle.
      - irst is held inverted in its flop, so the all-zero state that the event-driven logic starts in has the
        reset closed, and the operating point is the settled test path.
-     - the project's test_path_settled row: TSUM within 1 mV through settle's warm-up at every corner (13 uV at
-       ss_cold and 2.6 uV at tt, ``signoff sim`` runs of 2026-12-21)
+     - the project's test_path_settled row: TSUM within 1 mV through settle's warm-up at every corner (2.6, 2.0
+       and 6.2 uV at tt, ss_cold and ff_hot in the CI run of 2026-12-21)
    * - Q2
      - medium
      - A comparator clock started one clock ahead of de-integration leaves the first count test reading a
@@ -347,7 +348,8 @@ switch bias under activity and the array's checks, which come next.
        propagated generated clock the slow corner's latency at every corner); the flow holds every output to
        it (doc/flow.rst).
      - retiming_hold at every corner with the clock through a kit dlclkp_4: 640, 973 and 523 ps at tt,
-       ss_cold and ff_hot; logic_hold in the flow (0.117 ns, 0 violations of every kind)
+       ss_cold and ff_hot; logic_hold in the flow (0.127 ns, 0 violations of every kind), both in the CI run
+       of 2026-12-21
    * - K1, K2, P4, Q1
      - high
      - The sign-off did not fit CI on a machine of two cores: 150 minutes and about 275 CPU minutes in the
@@ -356,8 +358,9 @@ switch bias under activity and the array's checks, which come next.
        tester drives clock, code and test through 50 ohm instead of kit buffers and launches code bits with the
        clock's falling edge, the long records' bit edges and tolerances were reworked, and the model's fault
        reruns three runs instead of nine on a row of its own.
-     - the README's cost table, from the two-core CI run; bench_cost on the pending list while the bound is
-       not met
+     - the two-core CI run of 2026-12-21 (README, simulation cost): 99.4 minutes and 189.6 CPU minutes against
+       150 and about 275, still over the 90-minute bound, so bench_cost stays on the pending list with its
+       figures
    * - G1
      - not a fault
      - The reviewer held that the comparator's first stage sits in triode at ff_hot, so its gain leaves no

@@ -808,3 +808,57 @@ removing them gives each seed a new mismatch sample of the converter.
      - 81,880 (890 s with seven other simulations on the eight cores)
      - max_err_lsb 0.0228
 
+
+Two-core run with the gated clocks
+----------------------------------
+
+The CI run of 2026-12-21 (``taskset -c 0,1 bash .ci/run`` on a clean clone, nothing else running on the
+machine) passed in 99.4 minutes of wall time and 189.6 CPU minutes, against 150 and about 275 on 2026-12-20. Each
+bench's CPU minutes a run, from the decks' profiles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - 2026-12-20
+     - 2026-12-21
+     - Target a run
+   * - test_read
+     - 6
+     - 14.4 to 17.4
+     - 7.8 to 9.5
+     - 7
+   * - dc_linearity
+     - 13
+     - 3.6 to 4.5
+     - 1.9 to 2.6
+     - 2.5
+   * - model_agree
+     - 6
+     - 3.8 to 4.6
+     - 2.9 to 4.7
+     - 2.5
+   * - wave
+     - 3
+     - 6.5 to 6.7; 9.9 at tt
+     - 4.3 to 4.4; 7.4 at tt
+     - 5; 7 at tt
+   * - ramp
+     - 1
+     - 19.1
+     - 12.6
+     - 19
+   * - model, with its fault's reruns
+     - 9 and 9
+     - 1.2 to 2.0
+     - 1.1 to 1.8 (12 runs), 1.4 to 1.8 (3 reruns)
+     - 2
+
+Three attempts stand recorded above: the step control and records of 2026-12-20, the quiet test integration under
+the gated clocks with the tester's pins through 50 ohm, and the long records' bit edges, the sine record's end and
+the model fault aimed at sndr_nominal. Together they took the run from 150 to 99.4 minutes; the bound of 90 is
+still 9.4 minutes, about 19 CPU minutes, away. The figures left over their targets are test_read's readout, whose
+de-integration clocks take 56 time points each for the comparator's reset and decision and whose quiet clocks
+take about 27 at the tester clock's four edge corners, and model_agree at ss_cold (4.6 and 4.7 minutes), where
+the staircase rejects a point at every code that turns the 1-LSB unit off. Neither was changed here.

@@ -23,54 +23,56 @@ sky130_fd_sc_hd, and doc/datasheet.rst describes the block as its users see it.
 
 ## Results
 
-Figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree on 2026-12-20, restricted to
-two cores (`taskset -c 0,1`): SIGNOFF PASS for signoff/mitcas.toml (35 of 35 spec items, the three planted faults
+Figures come from the `signoff run` that `.ci/run` made on a clean clone of this tree on 2026-12-21, restricted to
+two cores (`taskset -c 0,1`): SIGNOFF PASS for signoff/mitcas.toml (37 of 37 spec items, the four planted faults
 caught) and for signoff/unit_array.toml (zero DRC errors, an LVS match, its four rows and the layout fault
 caught). Every transistor bench there simulates the drawn unit array (the half-area array with its p-tap ring) as
 Magic extracts it (capacitance only), and every other block as its schematic with estimated wire loads, except
 integ_range, driver and sdo_driver, which hold blocks without the array. unit_match, area, gradient_inl and
-centroid_offset are the unit array's own rows, from its extracted netlist, its LVS and its GDS. sndr, sfdr,
-model_agreement and wave_model come from the error-and-noise model (doc/model.rst); the logic rows from Icarus and
-the kit's OpenROAD flow, whose slack is the worst of its own slow and fast Liberty corners (doc/flow.rst). Rows
-marked "the project's own" are not in the locked limits. doc/datasheet.rst gives the same figures with their
-sources, and doc/plots/ holds the INL and DNL of the ten mismatch samples, the sine record, the model's spectrum
-and the layout.
+centroid_offset are the unit array's own rows, from its extracted netlist, its LVS and its GDS. sndr, sndr_nominal,
+sfdr, model_agreement and wave_model come from the error-and-noise model (doc/model.rst); the logic rows from
+Icarus and the kit's OpenROAD flow, whose slack is the worst of its own slow and fast Liberty corners
+(doc/flow.rst). Rows marked "the project's own" are not in the locked limits. doc/datasheet.rst gives the same
+figures with their sources, and doc/plots/ holds the INL and DNL of the ten mismatch samples, the sine record, the
+model's spectrum and the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| inl (LSB) | at most 0.75 | 0.023 | 0.017 | 0.030 | met |
+| inl (LSB) | at most 0.75 | 0.023 | 0.018 | 0.030 | met |
 | inl_mismatch (LSB, ten samples) | at most 0.75 | 0.060 to 0.166 |  |  | met |
-| dnl (LSB) | at most 0.5 | 0.031 | 0.026 | 0.036 | met |
+| dnl (LSB) | at most 0.5 | 0.031 | 0.027 | 0.037 | met |
 | dnl_mismatch (LSB, ten samples) | at most 0.5 | 0.058 to 0.130 |  |  | met |
 | fs_vs_avdd (LSB) | at most 0.25 | 0.106 | 0.140 | 0.096 | met |
 | fs_ratio (%, the project's own row) | -2 to 2 | 0.026 | -0.026 | 0.049 | met |
 | headroom (mV) | at least 100 |  | 151.3 |  | met |
 | headroom_fast (mV, ten samples, the project's own row) | at least 100 |  |  | 126.8 to 168.1 | met |
-| settling (ns, both outputs, every step) | at most 40 | 14.39 | 14.79 | 14.32 | met |
-| settle_tail (LSB, 60 ns after a full-scale rise, the project's own row) | -0.1 to 0.1 | 0.033 | 0.052 | 0.032 | met |
-| supply_current (mA) | at most 2.7 | 1.415 |  |  | met |
+| settling (ns, both outputs, every step) | at most 40 | 15.00 | 15.99 | 15.16 | met |
+| settle_tail (LSB, 60 ns after a full-scale rise, the project's own row) | -0.1 to 0.1 | 0.041 | 0.062 | 0.030 | met |
+| test_path_settled (mV, TSUM through settle's warm-up, the project's own row) | at most 1 | 0.0026 | 0.0020 | 0.0062 | met |
+| supply_current (mA) | at most 2.7 | 1.426 |  |  | met |
 | function_ramp (LSB) | at most 1 | 0.023 |  |  | met |
-| function_wave (LSB) | at most 1 | 0.064 | 0.072 | 0.056 | met |
-| test_read (LSB, two samples) | at most 0.03 | 0.0033, 0.0007 | 0.0063, 0.0013 | 0.0024, 0.0049 | met |
+| function_wave (LSB) | at most 1 | 0.059 | 0.076 | 0.054 | met |
+| test_read (LSB, two samples) | at most 0.03 | 0.0131, 0.0114 | 0.0006, 0.0068 | 0.0025, 0.0002 | met |
 | acas_stability (deg) | at least 60 | 78.1 | 76.5 | 79.9 | met |
-| integrator_stability (deg) | at least 60 | 93.1 | 102.5 | 81.2 | met |
+| integrator_stability (deg) | at least 60 | 92.8 | 102.0 | 80.9 | met |
 | vsb_stability (deg) | at least 60 | 90.1 | 92.1 | 89.6 | met |
 | startup (us) | at most 20 | 7.07 | 9.52 | 6.46 | met |
-| integrator_range (mV, the project's own row) | at most 5 | 2.10 | 1.89 | 2.63 | met |
+| integrator_range (mV, the project's own row) | at most 5 | 2.32 | 1.88 | 2.90 | met |
 | power_up_switch (V, the project's own row) | at most 1.8 |  | 1.27 | 0.99 | met |
 | power_up_output (V, the project's own row) | at most 1.8 |  | 0.62 | 0.61 | met |
 | power_up_current (mA, the project's own row) | at most 2.7 |  | 1.40 | 1.40 | met |
-| retiming_hold (ps, the project's own row) | at least 300 | 658 | 1223 | 701 | met |
-| switch_node_rise (mV, the project's own row) | at most 50 | 23.6 | 26.1 | 25.0 | met |
-| sdo_delay (ns, the project's own row) | at most 5 | 2.11 | 3.14 | 2.16 | met |
-| sndr (dB, model, three samples) | at least 47 | 50.82 to 50.88 | 50.70 to 50.82 | 50.85 to 50.90 | met |
-| sfdr (dBc, model, three samples; stretch) | at least 60 | 67.14 to 67.37 | 66.95 to 67.21 | 67.15 to 67.36 | met (stretch, gates nothing) |
-| model_agreement (LSB, two samples) | at most 0.1 | 0.0089, 0.0100 | 0.0104, 0.0116 | 0.0061, 0.0071 | met |
-| wave_model (LSB, model against the sine record, the project's own row) | at most 0.1 | 0.0097 | 0.0077 | 0.0116 | met |
-| logic_bench (failures) and logic_bench_checks | at most 0; at least 256 checks | 0 in 20,328 checks | | | met |
-| logic_reset (unknown output bits) and logic_reset_checks | at most 0; at least 16 bits | 0 of 35,644 bits | | | met |
-| logic_setup (ns, worst of the flow's slow and fast corners) | at least 0 | 2.945 | | | met |
-| logic_hold (ns, as above) | at least 0 | 0.190 | | | met |
+| retiming_hold (ps, clock through a kit clock gate, the project's own row) | at least 300 | 640 | 973 | 523 | met |
+| switch_node_rise (mV, the project's own row) | at most 50 | 22.5 | 25.2 | 19.0 | met |
+| sdo_delay (ns, the project's own row) | at most 5 | 2.10 | 3.14 | 2.16 | met |
+| sndr (dB, model, three samples) | at least 47 | 50.82 to 50.88 | 50.68 to 50.82 | 50.83 to 50.90 | met |
+| sndr_nominal (dB, model, nominal devices, the project's own row) | at least 47 | 50.91 | 50.89 | 50.91 | met |
+| sfdr (dBc, model, three samples; stretch) | at least 60 | 67.14 to 67.37 | 66.57 to 67.12 | 67.15 to 67.36 | met (stretch, gates nothing) |
+| model_agreement (LSB, two samples) | at most 0.1 | 0.0087, 0.0096 | 0.0109, 0.0122 | 0.0069, 0.0076 | met |
+| wave_model (LSB, model against the sine record, the project's own row) | at most 0.1 | 0.0146 | 0.0037 | 0.0141 | met |
+| logic_bench (failures) and logic_bench_checks | at most 0; at least 256 checks | 0 in 41,962 checks | | | met |
+| logic_reset (unknown output bits) and logic_reset_checks | at most 0; at least 16 bits | 0 of 37,520 bits | | | met |
+| logic_setup (ns, worst of the flow's slow and fast corners) | at least 0 | 2.624 | | | met |
+| logic_hold (ns, as above) | at least 0 | 0.127 | | | met |
 | logic_routed (routing, antenna, max-slew, max-capacitance and max-fanout violations) | at most 0 | 0 | | | met |
 | unit_match (LSB, ten samples; signoff/unit_array.toml, the project's own row) | at most 0.113 | 0.046 to 0.079 | | | met |
 | area (um², from LVS; signoff/unit_array.toml, the project's own row) | at most 55,000 | 52,054 | | | met |
@@ -97,7 +99,7 @@ Three more targets make records too long for CI, whose results are kept in the R
 `make flow` runs the flow bench's script alone, into build/flow: the logic through the stock OpenROAD flow on sky130hd
 to a routed block, then its setup and hold slack over the slow and fast corners and its routing, antenna,
 max-slew, max-capacitance and max-fanout violations (doc/flow.rst). It took 4.9 CPU minutes of the flow's own on
-two cores on 2026-12-20.
+a shared machine on 2026-12-21 (`make flow`), and 6.4 in the CI run above.
 
 ### Test reading on fresh samples
 
@@ -147,35 +149,36 @@ is signed off. SIGNOFF OPEN means every miss stands on the pending list, signoff
 
 ## Simulation cost
 
-CPU minutes of one run in the CI run above, on two cores with two simulations at once (`SIGNOFF_JOBS` is one
-simulation for every two cores, or one a core on a machine of three cores or fewer): ngspice's own elapsed
-seconds from the `rusage all` profile in each deck, and the flow's own CPU time. The benches without a profile
-(fs_supply, headroom, stability, startup, integ_range, the logic's Icarus benches) took under a minute a run. The
-column before is the CI run that preceded this work, on eight cores with four simulations at once.
+Minutes of one run in the CI run of 2026-12-21 above, on a clean clone restricted to two cores with two
+simulations at once (`SIGNOFF_JOBS` is one simulation for every two cores, or one a core on a machine of three
+cores or fewer): ngspice's own elapsed seconds from the `rusage all` profile in each deck, the flow's own CPU
+time, and for the decks without a profile the span of their run folder's files. The column beside it is the
+150-minute two-core CI run of 2026-12-20 on the tree before the gated clocks.
 
-| Bench | Budget (CPU min) | One run (min) | Before | Runs in `make test` |
-|---|---|---|---|---|
-| dc_linearity | 3.5 | 3.6 to 4.5 | 2.8 to 3.6 | 13 (three corners, ten mismatch samples) |
-| settle | 2 | 1.7 to 1.9 | 1.4 to 1.5 | 3 |
-| wave | 6 | 6.5 to 6.7; 9.9 at tt with its supply deck (the model's block deck for wave_model, about 1, included) | 5.1 to 5.2; 8.7 | 3 |
-| ramp | 20 | 19.1 | 19.2 | 1 |
-| test_read | 12 (at most 15) | 14.4 to 17.4 | 13.8 to 15.8 | 6 (three corners, two samples) |
-| model | 2 | 1.2 to 2.0 | 1.0 to 1.7 | 9 (three corners, three samples), and 9 more with its planted fault (15.7 in all) |
-| model_agree | 4 | 3.8 to 4.6 | 4.0 to 4.3 | 6 (three corners, two samples) |
-| power_up (the project's own) | 1 | 0.5 to 0.6 | 0.5 to 0.6 | 2 |
-| driver, sdo_driver (the project's own) | | 0.2; 0.1 | 0.2 | 3 each |
-| headroom | 0.3 | under 1 | under 1 | 1, 10 for headroom_fast's samples at ff_hot, and 1 more with its planted fault |
-| fs_supply, stability, startup, integ_range | 0.3 to 2 | under 1 | under 1 | 3 each |
-| flow (command, the OpenROAD flow on two cores) | 10 with logic_bench and logic_reset | 5.7 (the flow's own CPU time) | 6.4 | 1 |
-| logic_bench, logic_reset (Icarus) | as above | under 0.1 each | under 0.1 | 1 each, logic_bench 1 more with its planted fault |
-| signoff/unit_array.toml (DRC, LVS, extraction, unit_match, geometry, its fault) | | about 3 in all | about 2.5 | 1 |
+| Bench | Budget a run (CPU min) | One run (min) | 150-minute run | Runs in `make test` | CPU min in all |
+|---|---|---|---|---|---|
+| test_read | 7 (the plan's next stage; 12 before) | 7.8 to 9.5 | 14.4 to 17.4 | 6 (three corners, two samples) | 51.7 |
+| dc_linearity | 3.5 | 1.9 to 2.6 | 3.6 to 4.5 | 13 (three corners, ten mismatch samples) | 28.4 |
+| model_agree | 4 | 2.9 to 4.7 | 3.8 to 4.6 | 6 (three corners, two samples) | 21.8 |
+| model | 2 | 1.1 to 1.8 | 1.2 to 2.0 | 12 (three corners with three samples each and nominal), and 3 more with its planted fault (1.4 to 1.8) | 22.8 |
+| wave | 6 | 4.3 to 4.4; 7.4 at tt with its supply deck (the model's block deck for wave_model, about 1, included) | 6.5 to 6.7; 9.9 | 3 | 16.0 |
+| ramp | 20 | 12.6 | 19.1 | 1 | 12.6 |
+| settle | 2 | 1.2 to 1.3 | 1.7 to 1.9 | 3 | 3.8 |
+| driver, sdo_driver (the project's own) | | 1.0 to 1.1; 0.1 | 0.2; 0.1 | 3 each | 3.3 |
+| power_up (the project's own) | 1 | 0.6 | 0.5 to 0.6 | 2 | 1.2 |
+| headroom (no profile) | 0.3 | 0.3 to 0.6 | under 1 | 1, 10 for headroom_fast's samples at ff_hot, and 1 more with its planted fault | about 4.5 |
+| stability, startup (no profile) | 1; 2 | 1.1 to 1.5; 1.8 to 2.1 | under 1 | 3 each | about 9.6 |
+| fs_supply, integ_range (no profile) | 0.5; 0.3 | 0.3; 0.2 | under 1 | 3 each | about 1.5 |
+| flow (command, the OpenROAD flow on two cores) | 10 with logic_bench and logic_reset | 6.4 (the flow's own CPU time) | 5.7 | 1 | 6.4 |
+| logic_bench, logic_reset (Icarus) | as above | under 0.1 each | under 0.1 | 1 each, logic_bench 2 more with its planted faults | under 0.5 |
+| signoff/unit_array.toml (DRC, LVS, extraction, unit_match, geometry, its fault) | | 4.1 in all (wall) | about 3 | 1 | about 4 |
 
-The profiled simulations and the flow add up to 259 CPU minutes (243 in the spec rows, 16 in the faults), and
-the whole of `make test` to about 275 CPU minutes with the unprofiled benches, builds and
-signoff/unit_array.toml, against 244 in the CI run before. The whole .ci/run took 150 minutes of wall time on the two cores, over CI's 120. The
-machine ran slower than on the day of the run before: the tree before this work, run on the same day on a free
-core, took 2.23 minutes for settle at tt and 19.2 and 18.6 minutes for test_read at tt's two samples, against
-1.89, 17.4 and 16.4 minutes for this tree in the CI run (`signoff sim signoff/mitcas.toml settle --corner tt` and
-`signoff sim signoff/mitcas.toml test_read --corner tt` on a checkout of the earlier tree, 2026-12-20). The
-extracted array has 149 devices where it had 259. The pending row bench_cost carries the figures;
-doc/failures/bench_cost.rst records each earlier mend with its figures before and after.
+The whole .ci/run took 99.4 minutes of wall time and 189.6 CPU minutes (user and system time of the run, build,
+pytest and both configurations included), against 150 and about 275 before: over the 90 minutes that CI on a
+machine of two cores needs, under CI's 120. Of the wall time, signoff/mitcas.toml's rows took 90.4 minutes, its
+four planted faults 5.9 and signoff/unit_array.toml about 4; the sign-off command orders the runs itself, and
+ramp started about 16 minutes into the sign-off, after dc_linearity, fs_supply, headroom, settle and the first wave run. test_read stays over its 7 minutes a run: the
+comparator's clocking through de-integration takes 56 time points a clock, and the quiet clocks about 27, set by
+the tester clock's edges. The pending row bench_cost carries these figures; doc/failures/bench_cost.rst records
+each mend with its figures before and after.
+
