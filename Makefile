@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # ran each about twice as long as alone; a machine of two cores runs two
 SIGNOFF_JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 3 ]; then echo $$((cores / 2)); else echo $$cores; fi)
 
-.PHONY: all build run test clean stimulus layout crossed read-all read-samples flow
+.PHONY: all build run test clean stimulus layout crossed read-all read-samples fresh-samples flow
 
 all: build run
 
@@ -82,6 +82,31 @@ read-samples: build
 	-$(SIGNOFF) sim signoff/mitcas.toml test_read --corner ff_hot,ss_cold --samples 8 --seed $(READ_SAMPLES_SEED) \
 		--out $(READ_SAMPLES_OUT) -j $(READ_SAMPLES_JOBS) > $(READ_SAMPLES_OUT).log 2>&1
 	$(PYTHON) scripts/read_samples.py $(READ_SAMPLES_OUT) --runs 16
+
+# the rows that the sign-off judges on fixed mismatch samples, run on FRESH_SAMPLES_SEED's samples in place of
+# them, FRESH_SAMPLES_JOBS ngspice runs at once; not in CI. Each command's verdict is left to the row lines, since
+# a bench run on samples alone leaves its nominal rows unmeasured; the target fails unless every sampled row is met
+FRESH_SAMPLES_OUT ?= build/fresh_samples
+FRESH_SAMPLES_SEED ?= 13
+FRESH_SAMPLES_JOBS ?= 4
+FRESH_SAMPLES_ROWS := inl_mismatch dnl_mismatch headroom_fast sndr model_agreement unit_match
+fresh-samples: build
+	rm -rf $(FRESH_SAMPLES_OUT)
+	mkdir -p $(FRESH_SAMPLES_OUT)
+	-$(SIGNOFF) sim signoff/mitcas.toml dc_linearity --corner tt --samples 10 --seed $(FRESH_SAMPLES_SEED) \
+		--out $(FRESH_SAMPLES_OUT)/dc_linearity -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/dc_linearity.log 2>&1
+	-$(SIGNOFF) sim signoff/mitcas.toml headroom --corner ff_hot --samples 10 --seed $(FRESH_SAMPLES_SEED) \
+		--out $(FRESH_SAMPLES_OUT)/headroom -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/headroom.log 2>&1
+	-$(SIGNOFF) sim signoff/mitcas.toml model --corner tt,ss_cold,ff_hot --samples 3 --seed $(FRESH_SAMPLES_SEED) \
+		--out $(FRESH_SAMPLES_OUT)/model -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/model.log 2>&1
+	-$(SIGNOFF) sim signoff/mitcas.toml model_agree --corner tt,ss_cold,ff_hot --samples 2 --seed $(FRESH_SAMPLES_SEED) \
+		--out $(FRESH_SAMPLES_OUT)/model_agree -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/model_agree.log 2>&1
+	-$(SIGNOFF) sim signoff/unit_array.toml unit_match --corner tt --samples 10 --seed $(FRESH_SAMPLES_SEED) \
+		--out $(FRESH_SAMPLES_OUT)/unit_match -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/unit_match.log 2>&1
+	grep -h "^row " $(FRESH_SAMPLES_OUT)/*.log
+	@for row in $(FRESH_SAMPLES_ROWS); do \
+		grep -q "^row $$row, met" $(FRESH_SAMPLES_OUT)/*.log || { echo "row $$row not met on seed $(FRESH_SAMPLES_SEED)"; exit 1; }; \
+	done
 
 # the logic through the stock OpenROAD flow on sky130hd to a routed design; prints its slack and violations
 flow:

@@ -88,12 +88,13 @@ Two commands do all the set-up:
 | `make` | builds everything (the logic netlists, the benches' stimulus, the unit array's GDS and its extraction, with the array's area, source-path and net-capacitance printouts) and runs the DAC at typical: a 20 MS/s sine through the whole circuit, logic included (the wave bench's sine record at tt), and the model's prediction of that record; it prints the two rows it measures (function_wave and wave_model) and the path of the plot it writes, build/wave_tt.png |
 | `make test` | runs the measurement code's tests (pytest), then `signoff run` whole on each configuration in signoff/ |
 
-Three more targets make records too long for CI, whose results are kept in the README and doc/:
+Four more targets make records too long for CI, whose results are kept in the README and doc/:
 
 | Command | What it does |
 |---|---|
 | `make crossed` | runs each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (signoff/crossed/mitcas.toml, doc/crossed_corners.rst) |
 | `make read-samples` | reads eight mismatch samples of the project's own seed (7) at ff_hot and ss_cold in test mode (16 test_read runs, four at once) and prints each reading with its two counts, their expected values and its error against the DC difference, the worst, and the misses; it fails on a miss or on a run that left no reading |
+| `make fresh-samples` | runs the rows judged on fixed mismatch samples (inl_mismatch, dnl_mismatch, headroom_fast, sndr and sfdr, model_agreement, unit_match) on samples of the project's own seed (13) instead, FRESH_SAMPLES_JOBS runs at once, prints each row's line and fails unless every one is met |
 | `make read-all` | converts all 15 thermometer units of one mismatch sample at tt in test mode and compares each reading with the unit's DC error (signoff/read_all/mitcas.toml, doc/read_all_units.rst); 121.5 CPU minutes, 37 minutes with four runs at once, on 2026-12-20, on the array as first drawn: it has not been run on the half-area array |
 
 `make flow` runs the flow bench's script alone, into build/flow: the logic through the stock OpenROAD flow on sky130hd
@@ -127,6 +128,22 @@ about 8 minutes a reading with six at once on eight cores.
 | ss_cold | 70006 | 9, 4 | 62, 62.13 | 69, 68.66 | 0.1019 | 0.1094 | +0.0075 |
 | ss_cold | 70007 | 7, 14 | 58, 62.56 | 66, 70.34 | 0.1215 | 0.1250 | +0.0035 |
 | ss_cold | 70008 | 11, 15 | 35, 60.37 | 47, 71.66 | 0.1765 | 0.1875 | +0.0110 |
+
+### Sampled rows on fresh samples
+
+`make fresh-samples FRESH_SAMPLES_JOBS=7` on 2026-12-21, on this tree, ran every row that the sign-off judges on
+fixed mismatch samples on as many samples of seed 13 instead (samples 130001 on), about 22 minutes with seven
+runs at once on eight cores. Every row held; test_read's samples are the record above.
+
+| Row | Limit | Samples | Least to worst | Worst sample | Fixed samples in CI |
+|---|---|---|---|---|---|
+| inl_mismatch (LSB) | at most 0.75 | 10 at tt | 0.071 to 0.144 | 130004 | 0.060 to 0.166 |
+| dnl_mismatch (LSB) | at most 0.5 | 10 at tt | 0.041 to 0.143 | 130002 | 0.058 to 0.130 |
+| headroom_fast (mV) | at least 100 | 10 at ff_hot | 170.7 to 125.9 | 130009 | 168.1 to 126.8 |
+| sndr (dB, model) | at least 47 | 3 at each corner | 50.89 to 50.66 | ss_cold 130001 | 50.90 to 50.68 |
+| sfdr (dBc, model; stretch) | at least 60 | 3 at each corner | 67.46 to 64.54 | ss_cold 130001 | 67.37 to 66.57 |
+| model_agreement (LSB) | at most 0.1 | 2 at each corner | 0.0070 to 0.0125 | ss_cold 130002 | 0.0069 to 0.0122 |
+| unit_match (LSB, signoff/unit_array.toml) | at most 0.113 | 10 at tt | 0.037 to 0.072 | 130003 | 0.046 to 0.079 |
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice, Yosys
 (with read_slang), Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, Magic, netgen, KLayout with its Python module, and Python 3 with NumPy, pytest and matplotlib; `.ci/run` installs what a clean machine
