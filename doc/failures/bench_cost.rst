@@ -862,3 +862,10 @@ still 9.4 minutes, about 19 CPU minutes, away. The figures left over their targe
 de-integration clocks take 56 time points each for the comparator's reset and decision and whose quiet clocks
 take about 27 at the tester clock's four edge corners, and model_agree at ss_cold (4.6 and 4.7 minutes), where
 the staircase rejects a point at every code that turns the 1-LSB unit off. Neither was changed here.
+
+A fourth trial, after the run, on a scratch copy: the test reading's tester clock with 5 ns edges in place of
+1 ns, each edge centred where the 1 ns edge had its middle (``signoff sim signoff/mitcas.toml test_read --corner
+tt --samples 2``, 2026-12-21, beside other simulations). The quiet clocks took about 21 time points in place of
+27, but the readout's points fell only from 11,485 to 11,053 (sample 1) and its iterations from 46,234 to 44,801
+and from 49,999 to 47,981, while the staircase's rose from 9,825 to 10,410; the readings were 0.0132 and 0.0116
+LSB against 0.0131 and 0.0114. A saving of about 3 % is within the machine's spread, so the edges stay at 1 ns.
