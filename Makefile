@@ -86,23 +86,21 @@ read-samples: build
 # the rows that the sign-off judges on fixed mismatch samples, run on FRESH_SAMPLES_SEED's samples in place of
 # them, FRESH_SAMPLES_JOBS ngspice runs at once; not in CI. Each command's verdict is left to the row lines, since
 # a bench run on samples alone leaves its nominal rows unmeasured; the target fails unless every sampled row is met
+comma := ,
 FRESH_SAMPLES_OUT ?= build/fresh_samples
 FRESH_SAMPLES_SEED ?= 13
 FRESH_SAMPLES_JOBS ?= 4
 FRESH_SAMPLES_ROWS := inl_mismatch dnl_mismatch headroom_fast sndr model_agreement unit_match
+fresh_run = -$(SIGNOFF) sim signoff/$(1).toml $(2) --corner $(3) --samples $(4) --seed $(FRESH_SAMPLES_SEED) \
+	--out $(FRESH_SAMPLES_OUT)/$(2) -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/$(2).log 2>&1
 fresh-samples: build
 	rm -rf $(FRESH_SAMPLES_OUT)
 	mkdir -p $(FRESH_SAMPLES_OUT)
-	-$(SIGNOFF) sim signoff/mitcas.toml dc_linearity --corner tt --samples 10 --seed $(FRESH_SAMPLES_SEED) \
-		--out $(FRESH_SAMPLES_OUT)/dc_linearity -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/dc_linearity.log 2>&1
-	-$(SIGNOFF) sim signoff/mitcas.toml headroom --corner ff_hot --samples 10 --seed $(FRESH_SAMPLES_SEED) \
-		--out $(FRESH_SAMPLES_OUT)/headroom -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/headroom.log 2>&1
-	-$(SIGNOFF) sim signoff/mitcas.toml model --corner tt,ss_cold,ff_hot --samples 3 --seed $(FRESH_SAMPLES_SEED) \
-		--out $(FRESH_SAMPLES_OUT)/model -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/model.log 2>&1
-	-$(SIGNOFF) sim signoff/mitcas.toml model_agree --corner tt,ss_cold,ff_hot --samples 2 --seed $(FRESH_SAMPLES_SEED) \
-		--out $(FRESH_SAMPLES_OUT)/model_agree -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/model_agree.log 2>&1
-	-$(SIGNOFF) sim signoff/unit_array.toml unit_match --corner tt --samples 10 --seed $(FRESH_SAMPLES_SEED) \
-		--out $(FRESH_SAMPLES_OUT)/unit_match -j $(FRESH_SAMPLES_JOBS) > $(FRESH_SAMPLES_OUT)/unit_match.log 2>&1
+	$(call fresh_run,mitcas,dc_linearity,tt,10)
+	$(call fresh_run,mitcas,headroom,ff_hot,10)
+	$(call fresh_run,mitcas,model,tt$(comma)ss_cold$(comma)ff_hot,3)
+	$(call fresh_run,mitcas,model_agree,tt$(comma)ss_cold$(comma)ff_hot,2)
+	$(call fresh_run,unit_array,unit_match,tt,10)
 	grep -h "^row " $(FRESH_SAMPLES_OUT)/*.log
 	@for row in $(FRESH_SAMPLES_ROWS); do \
 		grep -q "^row $$row, met" $(FRESH_SAMPLES_OUT)/*.log || { echo "row $$row not met on seed $(FRESH_SAMPLES_SEED)"; exit 1; }; \

@@ -105,7 +105,7 @@ a shared machine on 2026-12-21 (`make flow`), and 6.4 in the CI run above.
 ### Test reading on fresh samples
 
 `make read-samples READ_SAMPLES_JOBS=6` on 2026-12-21, on this tree, read eight mismatch samples of seed 7 at
-ff_hot and at ss_cold: 16 readings, no miss, the worst 0.0159 LSB against the specification's 0.03 (ff_hot,
+ff_hot and at ss_cold, the whole circuit with the extracted array: 16 readings, no miss, the worst 0.0159 LSB against the specification's 0.03 (ff_hot,
 sample 70006). Units are numbered from 1; the first count converts the first unit, the second the other, and the
 expected counts take the master as the mean unit, so a sample's master mismatch shifts both alike. The run took
 about 8 minutes a reading with six at once on eight cores.
@@ -132,7 +132,8 @@ about 8 minutes a reading with six at once on eight cores.
 ### Sampled rows on fresh samples
 
 `make fresh-samples FRESH_SAMPLES_JOBS=7` on 2026-12-21, on this tree, ran every row that the sign-off judges on
-fixed mismatch samples on as many samples of seed 13 instead (samples 130001 on), about 22 minutes with seven
+fixed mismatch samples on as many samples of seed 13 instead (samples 130001 on), each from the same source as
+in CI (the extracted array, the model, or for unit_match the array's own extraction), about 22 minutes with seven
 runs at once on eight cores. Every row held; test_read's samples are the record above.
 
 | Row | Limit | Samples | Least to worst | Worst sample | Fixed samples in CI |
@@ -174,7 +175,7 @@ time, and for the decks without a profile the span of their run folder's files. 
 
 | Bench | Budget a run (CPU min) | One run (min) | 150-minute run | Runs in `make test` | CPU min in all |
 |---|---|---|---|---|---|
-| test_read | 7 (the plan's next stage; 12 before) | 7.8 to 9.5 | 14.4 to 17.4 | 6 (three corners, two samples) | 51.7 |
+| test_read | 7 (MITCAS architecture, section Cost; 12 before) | 7.8 to 9.5 | 14.4 to 17.4 | 6 (three corners, two samples) | 51.7 |
 | dc_linearity | 3.5 | 1.9 to 2.6 | 3.6 to 4.5 | 13 (three corners, ten mismatch samples) | 28.4 |
 | model_agree | 4 | 2.9 to 4.7 | 3.8 to 4.6 | 6 (three corners, two samples) | 21.8 |
 | model | 2 | 1.1 to 1.8 | 1.2 to 2.0 | 12 (three corners with three samples each and nominal), and 3 more with its planted fault (1.4 to 1.8) | 22.8 |
@@ -195,7 +196,7 @@ pytest and both configurations included), against 150 and about 275 before: over
 machine of two cores needs, under CI's 120. Of the wall time, signoff/mitcas.toml's rows took 90.4 minutes, its
 four planted faults 5.9 and signoff/unit_array.toml about 4; the sign-off command orders the runs itself, and
 ramp started about 16 minutes into the sign-off, after dc_linearity, fs_supply, headroom, settle and the first wave run. test_read stays over its 7 minutes a run: the
-comparator's clocking through de-integration takes 56 time points a clock, and the quiet clocks about 27, set by
-the tester clock's edges. The pending row bench_cost carries these figures; doc/failures/bench_cost.rst records
+comparator's clocking through de-integration takes 56 time points a clock, and the quiet clocks about 27, most of
+them at the tester clock's edges. The pending row bench_cost carries these figures; doc/failures/bench_cost.rst records
 each mend with its figures before and after.
 
