@@ -172,9 +172,10 @@ de-integrates with the 1-LSB unit while a counter runs, so
 
    \mathrm{count} = 64 \, (17/16 \, I_{master} - I_{unit}) / I_{LSB} + 2
 
-and a difference of two units' counts divided by 64 is their current difference in LSB, free of the mirror's,
-pedestal's, comparator's and charge injection's offsets. A conversion takes 90 clocks plus its count (about
-8 us at 20 MHz). The tester:
+The formula holds up to the test mirror's ratio error and the offsets of the pedestal, the comparator and charge
+injection, which shift every count of a part alike (the mirror alone by up to about 22 counts at 3 sigma). Only
+differences of counts measure units: a difference of two units' counts divided by 64 is their current difference
+in LSB, free of those errors. A conversion takes 90 clocks plus its count (about 8 us at 20 MHz). The tester:
 
 1. holds TEST low for at least 4 clocks, then raises it with D[3:0] set to the first unit;
 2. samples SDO on rising edges of CLK; the line idles low, and a 1 after a 0 is a start bit followed by the
@@ -185,8 +186,8 @@ pedestal's, comparator's and charge injection's offsets. A conversion takes 90 c
 5. lowers TEST to return to normal operation; the logic first clears every unit bit, then the test selects,
    and passes normal codes from the third clock.
 
-A count of 255 is clipped and must be rejected. Counts near 64 are typical; 32 to 96 cover units within
-0.5 LSB of the master.
+A count of 255 is clipped and must be rejected. The integrator is held in range up to a count of 118 (the
+integrator_range row), the count of a unit 0.5 LSB below the master with the mirror's 3-sigma error.
 
 One conversion, with the unit bits latched one clock after the logic launches them (d is the count's
 de-integration clocks; IRST high closes the integrator's reset):
@@ -211,10 +212,10 @@ of its latch, so each decision follows VINT to well under a quarter count (1.7 m
 Pass and fail
 ~~~~~~~~~~~~~
 
-A unit fails the screen if its count is 0 or 255, or outside 32 to 96. The part passes if the running sum of
-the 15 unit errors (step 4), taken in code order, stays within 0.6 LSB of zero at every thermometer step: that
-sum is the thermometer part of the INL at codes 16, 32, ..., 240. The remaining 0.15 LSB of the 0.75 LSB limit
-holds the binary units, which the test path does not read, and the readings' own error.
+A unit fails the screen if its count is 0, or above 118, beyond the range the integrator is held to. The part passes
+if the running sum of the 15 unit errors (step 4), taken in code order, stays within 0.6 LSB of zero at every
+thermometer step: that sum is the thermometer part of the INL at codes 16, 32, ..., 240. The remaining 0.15 LSB of
+the 0.75 LSB limit holds the binary units, which the test path does not read, and the readings' own error.
 
 The reading of a difference of two units is held within 0.03 LSB of their DC difference (the test_read row),
 shared as follows:

@@ -404,3 +404,9 @@ switch bias under activity and the array's checks, which come next.
      - The analog core takes DCLK and CCLK as ports; dc_linearity and the model's operating points hold DCLK
        high and CCLK low.
      - dc_linearity and model at every corner
+   * - H1
+     - medium
+     - The datasheet's screen of counts 32 to 96 ignored the mirror's ratio error and path offsets common to a
+       part's counts (22 counts at 3 sigma), rejecting good parts.
+     - The screen fails counts of 0 or above 118.
+     - the README's eight-sample test reading
