@@ -173,9 +173,11 @@ de-integrates with the 1-LSB unit while a counter runs, so
    \mathrm{count} = 64 \, (17/16 \, I_{master} - I_{unit}) / I_{LSB} + 2
 
 The formula holds up to the test mirror's ratio error and the offsets of the pedestal, the comparator and charge
-injection, which shift every count of a part alike (the mirror alone by up to about 22 counts at 3 sigma). Only
-differences of counts measure units: a difference of two units' counts divided by 64 is their current difference
-in LSB, free of those errors. A conversion takes 90 clocks plus its count (about 8 us at 20 MHz). The tester:
+injection, which shift every count of a part alike (the mirror alone by up to about 22 counts, from its 3-sigma
+ratio error of 1.97 % in the 40-sample mismatch run at tt recorded on 2026-12-19 in the failure note Test mirror
+turn-off tail). Only differences of counts measure units: a difference of two units' counts divided by 64 is their
+current difference in LSB, free of those errors. A conversion takes 90 clocks plus its count (about 8 us at 20
+MHz). The tester:
 
 1. holds TEST low for at least 4 clocks, then raises it with D[3:0] set to the first unit;
 2. samples SDO on rising edges of CLK; the line idles low, and a 1 after a 0 is a start bit followed by the
@@ -212,10 +214,10 @@ of its latch, so each decision follows VINT to well under a quarter count (1.7 m
 Pass and fail
 ~~~~~~~~~~~~~
 
-A unit fails the screen if its count is 0, or above 118, beyond the range the integrator is held to. The part passes
-if the running sum of the 15 unit errors (step 4), taken in code order, stays within 0.6 LSB of zero at every
-thermometer step: that sum is the thermometer part of the INL at codes 16, 32, ..., 240. The remaining 0.15 LSB of
-the 0.75 LSB limit holds the binary units, which the test path does not read, and the readings' own error.
+A unit fails the screen if its count is 0 or above 118. The part passes if the running sum of the 15 unit errors
+(step 4), taken in code order, stays within 0.6 LSB of zero at every thermometer step: that sum is the thermometer
+part of the INL at codes 16, 32, ..., 240. The remaining 0.15 LSB of the 0.75 LSB limit holds the binary units,
+which the test path does not read, and the readings' own error.
 
 The reading of a difference of two units is held within 0.03 LSB of their DC difference (the test_read row),
 shared as follows:

@@ -200,3 +200,7 @@ comparator's clocking through de-integration takes 56 time points a clock, and t
 them at the tester clock's edges. The pending row bench_cost carries these figures; doc/failures/bench_cost.rst records
 each mend with its figures before and after.
 
+A second two-core CI run on a clean clone on 2026-12-21, of a tree that differs from the first only in
+documents, took about 79 minutes of wall time (signoff/mitcas.toml's rows 72.6 minutes, its planted faults 3.7);
+its CPU time was not measured, and the table keeps the first run's figures.
+
